@@ -1,0 +1,52 @@
+* ---------------------------------------------------------------------------
+* startup.sp   Power-up until both loops settle
+* ---------------------------------------------------------------------------
+.param imean=100u
+.param ramp=1u stop=20u
+.csparam stop={stop}
+.csparam ramp={ramp}
+.include ../build/spice/krait_rx.spice
+.include fixture.sp
+
+Vdd    VDD  0   PWL(0 0 {ramp} {vdd})
+Iphoto pd_k IN  DC {imean}
+
+.save v(xdut.tia_p) v(xdut.tia_n) v(xdut.la3_p) v(xdut.la3_n)
+
+.control
+tran 1n $&stop 0 2n
+
+* settled bands: 2 mV at the TIA output is about 1.2 uA at the input,
+* 20 mV at la3 is about 1.5 mV at la1's input
+let tia = v(xdut.tia_p) - v(xdut.tia_n)
+let la3 = v(xdut.la3_p) - v(xdut.la3_n)
+let last = length(time) - 1
+let tia_end = tia[last]
+let la3_end = la3[last]
+let tia_error = abs(tia - tia_end) - 2m
+let la3_error = abs(la3 - la3_end) - 20m
+
+* a loop that ends away from balance has not settled
+let ramp_end = $&ramp
+let settle = ramp_end
+if abs(tia_end) > 5m | abs(la3_end) > 50m
+  echo "startup: a loop ends out of balance, tia $&tia_end V, la3 $&la3_end V"
+  let settle = $&stop
+else
+  if vecmax(tia_error) > 0
+    meas tran tia_settle when tia_error=0 cross=last
+    if tia_settle > settle
+      let settle = tia_settle
+    end
+  end
+  if vecmax(la3_error) > 0
+    meas tran la3_settle when la3_error=0 cross=last
+    if la3_settle > settle
+      let settle = la3_settle
+    end
+  end
+end
+let settle = settle * 1e6
+echo "settle_us = $&settle"
+.endc
+.end

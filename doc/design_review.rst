@@ -1,0 +1,123 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Review findings of the krait-rx plan
+.. ---------------------------------------------------------------------------
+
+===========================
+krait-rx design review
+===========================
+
+1 Findings
+==========
+
+The plan was reviewed twice before design work, by readers who had no part
+in it and worked concrete cases by hand. The first review gave DR1 to DR7,
+the second gave SR1 to SR3. Each finding is kept below with the test or run
+that covers it. A finding whose test is not built yet is on the pending list
+(signoff/pending) under the part that will carry it.
+
+The first table lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - An active-inductor load that carries the whole branch current gives a
+       stage gain near 1 at the cold corner, and a load sized for more gain
+       puts the following tails in triode.
+     - high
+     - PMOS bleeds with VDD-referenced gates carry most of each half's
+       current, so the load runs at low current and small overdrive. The
+       driver pair's overdrive is 0.15 V or less.
+     - headroom row (cold), eye and function rows, la stage gains printed by
+       chain_ac
+   * - DR2
+     - The TIA output sits at one Vgs, which leaves la1's tail no room.
+     - high
+     - The INB sink runs at a fixed 100 uA and the dark-current loop sets
+       the IN sink to the mean plus 100 uA, so both feedback resistors carry
+       100 uA and lift the TIA outputs about 0.2 V.
+     - headroom row (la1 included), transimpedance and eye rows
+   * - DR3
+     - The dark-current loop cannot hold its corner over a 3:1 current
+       window and starts too slowly from a discharged hold capacitor.
+     - high
+     - The sinks never run below 100 uA, a replica clamp lifts the sink gate
+       to threshold at power-up, the loop window is 0.25 to 1 MHz and the RC
+       pole sits at 2 MHz or above.
+     - startup row, dcc_stability row
+   * - DR4
+     - The headroom bench read only the operating point, which misses the
+       loss of saturation while a stage switches fully.
+     - medium
+     - margin_mv is the least Vds - Vdsat over the operating point and a
+       full-swing transient at the cold corner.
+     - headroom row
+   * - DR5
+     - Noise, supply rejection and the eye start were referred to the wrong
+       quantity, and the bandwidth to the DC gain of a band-pass chain.
+     - medium
+     - Noise is divided by the chain's 50 MHz transimpedance to the same
+       output, psr runs two sweeps and divides point by point, the PRBS
+       waveform starts at exactly the mean, and chain_ac takes the upper
+       -3 dB point against the 50 MHz gain.
+     - unit tests of scripts/prbs7.tcl and scripts/eye.tcl, and the decks as
+       recorded in section 2
+   * - DR6
+     - The run count broke the CPU budget.
+     - medium
+     - The eye deck runs 16 preamble bits and one PRBS7 period, and the
+       whole run is budgeted at 100 core-minutes.
+     - CI log time of the sign-off run, bench times in README.md
+   * - DR7
+     - The MIM dummy moves by 11.5% at the capacitor corners while the bench
+       photodiode stays at 400 fF, which turns common-mode ripple into input
+       current.
+     - medium
+     - The term has its own line in the ripple budget, and the TIA gain is
+       kept at 7 or more to hold the input ripple down.
+     - supply_rejection row at the slow, cold and fast corners
+
+The second table lists the findings of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The PMOS bleeds drive a fully switched stage's off side to VDD,
+       because the NMOS load cannot sink the bleed current, and the next
+       pair enters triode at 1.62 V and -20 C.
+     - high
+     - See section 3.
+     - headroom row
+   * - SR2
+     - The offset loop had no stated range, and no bench shows a mismatched
+       chain losing data.
+     - high
+     - See section 3.
+     - See section 3.
+   * - SR3
+     - The IN sink can leave saturation with fast, hot transistors, high
+       resistors, 1.62 V and a 200 uA mean, a crossing no corner covers.
+     - medium
+     - See section 3.
+     - See section 3.
+
+2 Bench decks
+=============
+
+Each deck of DR5 was read against its row when it was written.
+
+3 Resolution of the second review
+=================================

@@ -1,0 +1,175 @@
+# ---------------------------------------------------------------------------
+# loop_bench.tcl   Breaks a loop at gates and runs a loop deck
+# ---------------------------------------------------------------------------
+#
+# usage: tclsh scripts/loop_bench.tcl DECK CELL NET [NET ...]
+#
+# The gates on NET inside CELL are moved to NET_load, and a Tian probe
+# (series voltage Vinj_NET, series probe Vprobe_NET, shunt current
+# Iinj_NET) joins NET to NET_load. Their AC values are the parameters
+# vinj_NET and iinj_NET, which the deck sets. The other cells and the top
+# cell are kept as they are.
+
+namespace eval loopbench {}
+
+# ---------------------------------------------------------------------------
+# Netlist text
+# ---------------------------------------------------------------------------
+proc loopbench::join_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match {+*} $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc loopbench::is_mosfet {tokens} {
+    if {![string match -nocase x* [lindex $tokens 0]] || [llength $tokens] < 6} {
+        return 0
+    }
+    return [regexp -nocase {^sky130_fd_pr__[np]fet_} [lindex $tokens 5]]
+}
+
+# Returns the lines of the subckt NAME, from .subckt to .ends, or "".
+proc loopbench::subckt {lines name} {
+    set inside 0
+    set body {}
+    foreach line $lines {
+        set tokens [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $tokens 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $tokens 1] $name]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend body $line
+            if {$first eq ".ends"} {
+                return $body
+            }
+        }
+    }
+    return {}
+}
+
+# ---------------------------------------------------------------------------
+# Break
+# ---------------------------------------------------------------------------
+proc loopbench::break_gates {lines cell nets} {
+    set out {}
+    set inside 0
+    set moved [dict create]
+    foreach net $nets {
+        dict set moved [string tolower $net] 0
+    }
+    foreach line $lines {
+        set tokens [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $tokens 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $tokens 1] $cell]} {
+            set inside 1
+            lappend out $line
+            continue
+        }
+        if {$inside && $first eq ".ends"} {
+            foreach net $nets {
+                set key [string tolower $net]
+                lappend out "Vinj_$key   ${key}_mid $net        DC 0 AC {vinj_$key}"
+                lappend out "Vprobe_$key ${key}_mid ${key}_load DC 0"
+                lappend out "Iinj_$key   0 ${key}_mid          DC 0 AC {iinj_$key}"
+            }
+            set inside 0
+            lappend out $line
+            continue
+        }
+        if {$inside && [is_mosfet $tokens]} {
+            set gate [string tolower [lindex $tokens 2]]
+            if {[dict exists $moved $gate]} {
+                lset tokens 2 ${gate}_load
+                dict incr moved $gate
+                set line [join $tokens " "]
+            }
+        }
+        lappend out $line
+    }
+    foreach net $nets {
+        if {[dict get $moved [string tolower $net]] == 0} {
+            error "no gate on net $net in cell $cell"
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+proc loopbench::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc loopbench::main {argv} {
+    if {[llength $argv] < 3} {
+        error "usage: loop_bench.tcl DECK CELL NET \[NET ...\]"
+    }
+    set nets [lassign $argv deck cell]
+    foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set dir $::env(SIGNOFF_DIR)
+
+    set cells [join_lines [read_file $::env(SIGNOFF_NETLIST)]]
+    if {[llength [subckt $cells $cell]] == 0} {
+        error "cell $cell is not in $::env(SIGNOFF_NETLIST)"
+    }
+    set top [subckt [join_lines [read_file build/spice/krait_rx.spice]] krait_rx]
+    if {[llength $top] == 0} {
+        error "krait_rx is not in build/spice/krait_rx.spice"
+    }
+    set broken [break_gates $cells $cell $nets]
+
+    set channel [open [file join $dir loop_cells.spice] w]
+    puts $channel [join [concat $broken $top] \n]
+    close $channel
+    file copy -force [file join [file dirname $deck] fixture.sp] $dir
+
+    # header last, so that its corner parameters win over the deck's defaults
+    set body [regsub {\n\.end\s*$} [string trimright [read_file $deck]] ""]
+    set channel [open [file join $dir loop.sp] w]
+    puts $channel $body
+    puts $channel ".include $::env(SIGNOFF_HEADER)"
+    puts $channel ".end"
+    close $channel
+
+    cd $dir
+    if {[catch {exec ngspice -b loop.sp > loop.log 2>@1} message]} {
+        error "ngspice failed in $dir: $message"
+    }
+    set found 0
+    foreach line [split [read_file loop.log] \n] {
+        if {[regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            puts "$name = $value"
+            if {$name eq "pm_deg"} {
+                set found 1
+            }
+        }
+    }
+    if {!$found} {
+        error "no pm_deg in [file join $dir loop.log]"
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {loopbench::main $::argv} message]} {
+        puts stderr "loop_bench: $message"
+        exit 1
+    }
+}
