@@ -18,13 +18,17 @@ all: eye
 # ---------------------------------------------------------------------------
 netlist: $(SPICE) build/stim/prbs7.inc
 
+# xschem's exit code is no error flag: the complete top netlist came out with
+# code 10. The netlist itself is checked instead.
 build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p build/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" \
-	  -o build/spice $< > build/spice/$*.log 2>&1
+	  -o build/spice $< > build/spice/$*.log 2>&1 || true
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/spice/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$*: no .subckt $* in $@"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$*: missing symbol"; rm -f $@; exit 1; }
+	@test $$(grep -c '^\.subckt ' $@) -eq $$(grep -c '^\.ends' $@) || { echo "$*: cut-off netlist"; rm -f $@; exit 1; }
 
 build/stim/prbs7.inc: scripts/prbs7.tcl
 	@mkdir -p build/stim

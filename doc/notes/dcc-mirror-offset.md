@@ -1,0 +1,5 @@
+# Systematic offset of the transconductor mirror
+
+The two drains of the PMOS mirror sit at different voltages, so the mirror's channel-length modulation shows as offset. At 2 um the TIA output settled 5.8 mV off balance at the typical corner with a 10 uA mean.
+
+Lengthening the mirror to 4 um cut this to 3.2 mV (about 2 uA of sink error). A cascoded mirror would remove it and is left for the corner work.
