@@ -15,7 +15,7 @@ Iphoto pd_k IN  DC {imean}
 alterparam vinj_sink_g=1
 reset
 ac dec 40 1k 1g
-let tv = -v(xdut.xtia.sink_g) / v(xdut.xtia.sink_g_load)
+let tv = -v(xdut.sink_g) / v(xdut.xtia.sink_g_load)
 alterparam vinj_sink_g=0
 alterparam iinj_sink_g=1
 reset

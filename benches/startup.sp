@@ -26,10 +26,11 @@ let la3_end = la3[last]
 let tia_error = abs(tia - tia_end) - 2m
 let la3_error = abs(la3 - la3_end) - 20m
 
-* a loop that ends away from balance has not settled
+* a loop that ends away from balance has not settled: a railed loop leaves
+* hundreds of mV, while the dark-current loop's own offset is a few mV
 let ramp_end = $&ramp
 let settle = ramp_end
-if abs(tia_end) > 5m | abs(la3_end) > 50m
+if abs(tia_end) > 20m | abs(la3_end) > 100m
   echo "startup: a loop ends out of balance, tia $&tia_end V, la3 $&la3_end V"
   let settle = $&stop
 else

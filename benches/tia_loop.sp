@@ -18,7 +18,7 @@ op
 alterparam vinj_in=1
 reset
 ac dec 40 10meg 100g
-let tv = -v(xdut.xtia.in) / v(xdut.xtia.in_load)
+let tv = -v(in) / v(xdut.xtia.in_load)
 alterparam vinj_in=0
 alterparam iinj_in=1
 reset

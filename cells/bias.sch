@@ -9,92 +9,92 @@ V {}
 S {}
 E {}
 T {Reference} 0 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN0 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN0 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VSS}
 T {IBIAS 100 uA, L=2 for mirror accuracy} 140 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MN1 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MN1 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=pref}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
 T {100 uA into the PMOS reference} 540 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP0 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP0 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 920 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=pref}
 C {lab_pin.sym} 920 30 0 1 {name=l11 lab=pref}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=VDD}
 T {PMOS reference, gate follows VDD} 940 5 0 0 0.2 0.2 {}
 T {Outputs} 0 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 20 270 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=pref}
 C {lab_pin.sym} 20 330 0 1 {name=l15 lab=ibn_tia_sink}
 C {lab_pin.sym} 20 300 0 1 {name=l16 lab=VDD}
 T {100 uA to tia INB sink replica} 40 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=MN2 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 420 300 0 0 {name=MN2 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 440 270 0 1 {name=l17 lab=ibp_tia}
 C {lab_pin.sym} 400 300 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 440 330 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 440 300 0 1 {name=l20 lab=VSS}
 T {100 uA to tia bleeds and cascode} 460 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=MP2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=MP2 L=1 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 860 270 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 820 300 0 0 {name=l22 lab=pref}
 C {lab_pin.sym} 860 330 0 1 {name=l23 lab=ibn_dcc}
 C {lab_pin.sym} 860 300 0 1 {name=l24 lab=VDD}
 T {25 uA to dcc transconductor} 880 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 300 0 0 {name=MN3 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 300 0 0 {name=MN3 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 1280 270 0 1 {name=l25 lab=ibp_dcc}
 C {lab_pin.sym} 1240 300 0 0 {name=l26 lab=IBIAS}
 C {lab_pin.sym} 1280 330 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1280 300 0 1 {name=l28 lab=VSS}
 T {25 uA to dcc clamp replica} 1300 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MP3 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MP3 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 20 510 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} -20 540 0 0 {name=l30 lab=pref}
 C {lab_pin.sym} 20 570 0 1 {name=l31 lab=ibn_la1}
 C {lab_pin.sym} 20 540 0 1 {name=l32 lab=VDD}
 T {100 uA to la1 tail} 40 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=MN4 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 420 540 0 0 {name=MN4 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 440 510 0 1 {name=l33 lab=ibp_la1}
 C {lab_pin.sym} 400 540 0 0 {name=l34 lab=IBIAS}
 C {lab_pin.sym} 440 570 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 440 540 0 1 {name=l36 lab=VSS}
 T {100 uA to la1 bleeds} 460 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 540 0 0 {name=MP4 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 840 540 0 0 {name=MP4 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 860 510 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 820 540 0 0 {name=l38 lab=pref}
 C {lab_pin.sym} 860 570 0 1 {name=l39 lab=ibn_la2}
 C {lab_pin.sym} 860 540 0 1 {name=l40 lab=VDD}
 T {100 uA to la2 tail} 880 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 540 0 0 {name=MN5 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 540 0 0 {name=MN5 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 1280 510 0 1 {name=l41 lab=ibp_la2}
 C {lab_pin.sym} 1240 540 0 0 {name=l42 lab=IBIAS}
 C {lab_pin.sym} 1280 570 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1280 540 0 1 {name=l44 lab=VSS}
 T {100 uA to la2 bleeds} 1300 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MP5 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=MP5 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 20 750 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} -20 780 0 0 {name=l46 lab=pref}
 C {lab_pin.sym} 20 810 0 1 {name=l47 lab=ibn_la3}
 C {lab_pin.sym} 20 780 0 1 {name=l48 lab=VDD}
 T {100 uA to la3 tail} 40 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=MN6 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=MN6 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 440 750 0 1 {name=l49 lab=ibp_la3}
 C {lab_pin.sym} 400 780 0 0 {name=l50 lab=IBIAS}
 C {lab_pin.sym} 440 810 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 440 780 0 1 {name=l52 lab=VSS}
 T {100 uA to la3 bleeds} 460 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=MP6 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=MP6 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 860 750 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 820 780 0 0 {name=l54 lab=pref}
 C {lab_pin.sym} 860 810 0 1 {name=l55 lab=ibn_osc}
 C {lab_pin.sym} 860 780 0 1 {name=l56 lab=VDD}
 T {100 uA to osc transconductor} 880 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 780 0 0 {name=MP7 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 780 0 0 {name=MP7 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 1280 750 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1240 780 0 0 {name=l58 lab=pref}
 C {lab_pin.sym} 1280 810 0 1 {name=l59 lab=ibn_drv}

@@ -153,18 +153,28 @@ proc loopbench::main {argv} {
     if {[catch {exec ngspice -b loop.sp > loop.log 2>@1} message]} {
         error "ngspice failed in $dir: $message"
     }
-    set found 0
-    foreach line [split [read_file loop.log] \n] {
+    foreach {name value} [figures [read_file loop.log]] {
+        puts "$name = $value"
+    }
+}
+
+# Figures printed by the deck, as a name and value list. An ngspice error
+# anywhere voids the run, because a failed line leaves the figures that
+# follow it resting on stale or missing vectors.
+proc loopbench::figures {log} {
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error} $line]} {
+            error "ngspice: [string trim $line]"
+        }
         if {[regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            puts "$name = $value"
-            if {$name eq "pm_deg"} {
-                set found 1
-            }
+            lappend result $name $value
         }
     }
-    if {!$found} {
-        error "no pm_deg in [file join $dir loop.log]"
+    if {![dict exists $result pm_deg]} {
+        error "no pm_deg in the ngspice log"
     }
+    return $result
 }
 
 if {[info script] eq $::argv0} {

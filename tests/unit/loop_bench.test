@@ -119,4 +119,24 @@ test loop-13 {a missing netlist fails} -setup {
     array set ::env $saved
 } -returnCodes error -match glob -result {cannot read *absent.spice}
 
+test loop-14 {figures are read from the ngspice log} {
+    loopbench::figures "Circuit: loop\nunity_mhz = 0.51\nphase                =  -8.1e+01\npm_deg = 96.25\n"
+} {unity_mhz 0.51 phase -8.1e+01 pm_deg 96.25}
+
+test loop-15 {an ngspice error anywhere voids the run} -body {
+    loopbench::figures "Error: RHS \"abs(loop)\" invalid\npm_deg = 96.25\n"
+} -returnCodes error -match glob -result {ngspice: Error: RHS*}
+
+test loop-16 {a log without pm_deg fails} -body {
+    loopbench::figures "unity_mhz = 0.51\n"
+} -returnCodes error -result {no pm_deg in the ngspice log}
+
+test loop-17 {an empty log fails} -body {
+    loopbench::figures ""
+} -returnCodes error -result {no pm_deg in the ngspice log}
+
+test loop-18 {a garbled value is not taken as a figure} -body {
+    loopbench::figures "pm_deg = nan\n"
+} -returnCodes error -result {no pm_deg in the ngspice log}
+
 tcltest::cleanupTests
