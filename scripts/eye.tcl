@@ -326,20 +326,12 @@ proc eye::measure {times values setup} {
 
 proc eye::main {arguments} {
     set usage "usage: tclsh scripts/eye.tcl \[-wave FILE\] \[-setup FILE\]"
-    array set option {-wave "" -setup ""}
+    set defaults {-wave "" -setup ""}
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set option(-wave) [file join $::env(SIGNOFF_DIR) eye_wave.txt]
-        set option(-setup) [file join $::env(SIGNOFF_DIR) eye_setup.txt]
+        dict set defaults -wave [file join $::env(SIGNOFF_DIR) eye_wave.txt]
+        dict set defaults -setup [file join $::env(SIGNOFF_DIR) eye_setup.txt]
     }
-    if {[llength $arguments] % 2} {
-        error $usage
-    }
-    foreach {name value} $arguments {
-        if {![info exists option($name)]} {
-            error "unknown option \"$name\" ($usage)"
-        }
-        set option($name) $value
-    }
+    array set option [prbs7::options $arguments $defaults $usage]
     if {$option(-wave) eq "" || $option(-setup) eq ""} {
         error "SIGNOFF_DIR is not set and no file was named ($usage)"
     }

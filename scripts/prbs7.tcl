@@ -73,18 +73,24 @@ proc prbs7::fragment {preamble extra} {
 # Command line
 # -----------------------------------------------------------------------------
 
-proc prbs7::main {arguments} {
-    set usage "usage: tclsh scripts/prbs7.tcl -out FILE \[-preamble 16\] \[-extra 4\]"
-    array set option {-out "" -preamble 16 -extra 4}
+# Options given as -name value pairs over a dict of defaults; shared with
+# eye.tcl, which sources this file.
+proc prbs7::options {arguments defaults usage} {
     if {[llength $arguments] % 2} {
         error $usage
     }
     foreach {name value} $arguments {
-        if {![info exists option($name)]} {
+        if {![dict exists $defaults $name]} {
             error "unknown option \"$name\" ($usage)"
         }
-        set option($name) $value
+        dict set defaults $name $value
     }
+    return $defaults
+}
+
+proc prbs7::main {arguments} {
+    set usage "usage: tclsh scripts/prbs7.tcl -out FILE \[-preamble 16\] \[-extra 4\]"
+    array set option [options $arguments {-out "" -preamble 16 -extra 4} $usage]
     if {$option(-out) eq ""} {
         error "no output file ($usage)"
     }
