@@ -120,4 +120,8 @@ test eye-plot-5 {a folder with no run fails} -body {
         [file join [tcltest::temporaryDirectory] absent.png] "test case"
 } -returnCodes error -match glob -result {*absent*}
 
+foreach name {full half} {
+    file delete -force [file join [tcltest::temporaryDirectory] $name]
+}
+
 tcltest::cleanupTests
