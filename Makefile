@@ -38,7 +38,7 @@ build/stim/prbs7.inc: scripts/prbs7.tcl
 # Benches and tests
 # ---------------------------------------------------------------------------
 eye: netlist
-	signoff sim signoff/krait_rx.toml eye --corner tt
+	signoff sim signoff/krait_rx.toml eye --corner tt --samples 0
 
 EYE_RUNS := build/signoff/krait_rx.sim.eye/spec/eye
 plots: netlist

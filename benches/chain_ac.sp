@@ -24,7 +24,7 @@ else
   echo "chain_ac: no -3 dB point found above 50 MHz"
 end
 
-* stage gains at 50 MHz
+* stage gains at 50 MHz, since the offset loop leaves the limiters no DC gain
 let tia   = abs(v(xdut.tia_p) - v(xdut.tia_n))
 let la1   = abs(v(xdut.la1_p) - v(xdut.la1_n))
 let la2   = abs(v(xdut.la2_p) - v(xdut.la2_n))
