@@ -22,7 +22,7 @@ The input is balanced. The INB sink runs at a fixed 100 uA and the dark-current 
 
 ## 1 Results
 
-Every figure below comes from one `signoff run signoff/krait_rx.toml` of the schematic netlists (no layout is extracted yet). The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C), cold (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, -20 C) corners and both mean photocurrents (10 and 200 uA), with the corner named, and the typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
+Every figure below comes from the `signoff run signoff/krait_rx.toml` that `.ci/run` made on a clean clone, on the schematic netlists (no layout is extracted yet). The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C), cold (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, -20 C) corners and both mean photocurrents (10 and 200 uA), with the corner named, and the typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The project needs ngspice, xschem, Tcl 8.6 (tclsh with tcltest), GNU make and th
 
 ## 4 Bench run times
 
-The table below gives the wall time of each bench for one run at the typical corner (headroom at the cold corner) on one ngspice thread, with its run count in a whole sign-off run. The whole `signoff run` took 2 minutes 49 seconds on 8 cores, 20.6 core-minutes, against a budget of 100 core-minutes.
+The table below gives the wall time of each bench at the typical corner (headroom at the cold corner) and a 10 uA mean, from `signoff sim signoff/krait_rx.toml BENCH --corner tt --samples 0 --at imean=10u` on one ngspice thread a run, with its run count in a whole sign-off run. The eye line covers its 1 and 1.25 Gb/s runs side by side. The whole `signoff run` of `.ci/run` on a clean clone took 2 minutes 57 seconds on 8 cores, 21 core-minutes, against a budget of 100 core-minutes.
 
 | Bench | One run | Runs in sign-off |
 |---|---|---|
