@@ -29,13 +29,16 @@ let tia   = abs(v(xdut.tia_p) - v(xdut.tia_n))
 let la1   = abs(v(xdut.la1_p) - v(xdut.la1_n))
 let la2   = abs(v(xdut.la2_p) - v(xdut.la2_n))
 let la3   = abs(v(xdut.la3_p) - v(xdut.la3_n))
+let la4   = abs(v(xdut.la4_p) - v(xdut.la4_n))
 let gain1 = la1 / tia
 let gain2 = la2 / la1
 let gain3 = la3 / la2
-let gaind = chain / la3
+let gain4 = la4 / la3
+let gaind = chain / la4
 meas ac la1_gain find gain1 at=50meg
 meas ac la2_gain find gain2 at=50meg
 meas ac la3_gain find gain3 at=50meg
+meas ac la4_gain find gain4 at=50meg
 meas ac drv_gain find gaind at=50meg
 echo "chain_zt_ohm = $&zt50"
 .endc

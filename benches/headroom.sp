@@ -16,15 +16,19 @@ Iphoto pd_k IN  PWL(0 {imean} 0.1n {imean} 0.2n {imean+swing/2}
 + {0.1n+9*period/2} {imean+swing/2} {0.2n+9*period/2} {imean-swing/2})
 
 
-.save @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xla1.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla1.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xla1.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla1.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xla1.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla1.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xla1.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla1.xm10.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xla2.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla2.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xla2.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla2.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xla3.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla3.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xla3.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla3.xm10.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xla4.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla4.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xla4.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla4.xm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xla4.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla4.xm5.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xla4.xm10.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xla4.xm10.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xdrv.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xdrv.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xdrv.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xdrv.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xdrv.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdrv.xm3.msky130_fd_pr__nfet_01v8[vdsat]
@@ -35,12 +39,12 @@ tran 5p 20n 0 10p
 
 * pairs (xm1, xm2) and tail halves of each stage, at rest and switching
 let least = 1
-let margin = @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran la1_m1 min margin
 if la1_m1 < least
   let least = la1_m1
 end
-let margin = @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran la1_m2 min margin
 if la1_m2 < least
   let least = la1_m2
@@ -55,12 +59,12 @@ meas tran la1_m10 min margin
 if la1_m10 < least
   let least = la1_m10
 end
-let margin = @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla2.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran la2_m1 min margin
 if la2_m1 < least
   let least = la2_m1
 end
-let margin = @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla2.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran la2_m2 min margin
 if la2_m2 < least
   let least = la2_m2
@@ -75,12 +79,12 @@ meas tran la2_m10 min margin
 if la2_m10 < least
   let least = la2_m10
 end
-let margin = @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla3.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran la3_m1 min margin
 if la3_m1 < least
   let least = la3_m1
 end
-let margin = @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla3.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran la3_m2 min margin
 if la3_m2 < least
   let least = la3_m2
@@ -94,6 +98,26 @@ let margin = @m.xdut.xla3.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla3.xm10
 meas tran la3_m10 min margin
 if la3_m10 < least
   let least = la3_m10
+end
+let margin = @m.xdut.xla4.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla4.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran la4_m1 min margin
+if la4_m1 < least
+  let least = la4_m1
+end
+let margin = @m.xdut.xla4.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla4.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran la4_m2 min margin
+if la4_m2 < least
+  let least = la4_m2
+end
+let margin = @m.xdut.xla4.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla4.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran la4_m5 min margin
+if la4_m5 < least
+  let least = la4_m5
+end
+let margin = @m.xdut.xla4.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xla4.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran la4_m10 min margin
+if la4_m10 < least
+  let least = la4_m10
 end
 let margin = @m.xdut.xdrv.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xdrv.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 meas tran drv_m1 min margin

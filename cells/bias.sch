@@ -100,6 +100,18 @@ C {lab_pin.sym} 1240 780 0 0 {name=l58 lab=pref}
 C {lab_pin.sym} 1280 810 0 1 {name=l59 lab=ibn_drv}
 C {lab_pin.sym} 1280 780 0 1 {name=l60 lab=VDD}
 T {100 uA to drv tail} 1300 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1020 0 0 {name=MP8 L=1 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 20 990 0 1 {name=l76 lab=VDD}
+C {lab_pin.sym} -20 1020 0 0 {name=l77 lab=pref}
+C {lab_pin.sym} 20 1050 0 1 {name=l78 lab=ibn_la4}
+C {lab_pin.sym} 20 1020 0 1 {name=l79 lab=VDD}
+T {100 uA to la4 tail} 40 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1020 0 0 {name=MN7 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 440 990 0 1 {name=l80 lab=ibp_la4}
+C {lab_pin.sym} 400 1020 0 0 {name=l81 lab=IBIAS}
+C {lab_pin.sym} 440 1050 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 440 1020 0 1 {name=l83 lab=VSS}
+T {100 uA to la4 bleeds} 460 1025 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p61 lab=IBIAS}
 C {iopin.sym} -400 40 0 0 {name=p62 lab=ibn_tia_sink}
 C {iopin.sym} -400 80 0 0 {name=p63 lab=ibp_tia}
@@ -111,7 +123,9 @@ C {iopin.sym} -400 280 0 0 {name=p68 lab=ibn_la2}
 C {iopin.sym} -400 320 0 0 {name=p69 lab=ibp_la2}
 C {iopin.sym} -400 360 0 0 {name=p70 lab=ibn_la3}
 C {iopin.sym} -400 400 0 0 {name=p71 lab=ibp_la3}
-C {iopin.sym} -400 440 0 0 {name=p72 lab=ibn_osc}
-C {iopin.sym} -400 480 0 0 {name=p73 lab=ibn_drv}
-C {iopin.sym} -400 520 0 0 {name=p74 lab=VDD}
-C {iopin.sym} -400 560 0 0 {name=p75 lab=VSS}
+C {iopin.sym} -400 440 0 0 {name=p84 lab=ibn_la4}
+C {iopin.sym} -400 480 0 0 {name=p85 lab=ibp_la4}
+C {iopin.sym} -400 520 0 0 {name=p72 lab=ibn_osc}
+C {iopin.sym} -400 560 0 0 {name=p73 lab=ibn_drv}
+C {iopin.sym} -400 600 0 0 {name=p74 lab=VDD}
+C {iopin.sym} -400 640 0 0 {name=p75 lab=VSS}

@@ -18,10 +18,12 @@ B 5 97.5 7.5 102.5 12.5 {name=ibn_la2 dir=inout}
 B 5 97.5 27.5 102.5 32.5 {name=ibp_la2 dir=inout}
 B 5 97.5 47.5 102.5 52.5 {name=ibn_la3 dir=inout}
 B 5 97.5 67.5 102.5 72.5 {name=ibp_la3 dir=inout}
-B 5 97.5 87.5 102.5 92.5 {name=ibn_osc dir=inout}
-B 5 97.5 107.5 102.5 112.5 {name=ibn_drv dir=inout}
+B 5 97.5 87.5 102.5 92.5 {name=ibn_la4 dir=inout}
+B 5 97.5 107.5 102.5 112.5 {name=ibp_la4 dir=inout}
+B 5 97.5 127.5 102.5 132.5 {name=ibn_osc dir=inout}
+B 5 97.5 147.5 102.5 152.5 {name=ibn_drv dir=inout}
 B 5 -42.5 -152.5 -37.5 -147.5 {name=VDD dir=inout}
-B 5 -42.5 147.5 -37.5 152.5 {name=VSS dir=inout}
+B 5 -42.5 187.5 -37.5 192.5 {name=VSS dir=inout}
 L 4 -100 -110 -80 -110 {}
 T {IBIAS} -75 -116 0 0 0.15 0.15 {}
 L 4 80 -110 100 -110 {}
@@ -45,13 +47,17 @@ T {ibn_la3} 75 44 0 1 0.15 0.15 {}
 L 4 80 70 100 70 {}
 T {ibp_la3} 75 64 0 1 0.15 0.15 {}
 L 4 80 90 100 90 {}
-T {ibn_osc} 75 84 0 1 0.15 0.15 {}
+T {ibn_la4} 75 84 0 1 0.15 0.15 {}
 L 4 80 110 100 110 {}
-T {ibn_drv} 75 104 0 1 0.15 0.15 {}
+T {ibp_la4} 75 104 0 1 0.15 0.15 {}
+L 4 80 130 100 130 {}
+T {ibn_osc} 75 124 0 1 0.15 0.15 {}
+L 4 80 150 100 150 {}
+T {ibn_drv} 75 144 0 1 0.15 0.15 {}
 L 4 -40 -150 -40 -130 {}
 T {VDD} -37 -128 0 0 0.15 0.15 {}
-L 4 -40 130 -40 150 {}
-T {VSS} -37 112 0 0 0.15 0.15 {}
-P 4 5 -80 -130 80 -130 80 130 -80 130 -80 -130 {}
+L 4 -40 170 -40 190 {}
+T {VSS} -37 152 0 0 0.15 0.15 {}
+P 4 5 -80 -130 80 -130 80 170 -80 170 -80 -130 {}
 T {@symname} -30 -8 0 0 0.25 0.25 {}
-T {@name} -30 155 0 0 0.2 0.2 {}
+T {@name} -30 195 0 0 0.2 0.2 {}

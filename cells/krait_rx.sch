@@ -53,21 +53,30 @@ C {lab_pin.sym} 1120.0 20.0 0 0 {name=l37 lab=ibp_la3}
 C {lab_pin.sym} 1180.0 -80.0 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 1180.0 80.0 0 0 {name=l39 lab=VSS}
 C {osc.sym} 800 400 0 0 {name=xosc}
-C {lab_pin.sym} 720.0 360.0 0 0 {name=l40 lab=la3_p}
-C {lab_pin.sym} 720.0 380.0 0 0 {name=l41 lab=la3_n}
+C {lab_pin.sym} 720.0 360.0 0 0 {name=l40 lab=la4_p}
+C {lab_pin.sym} 720.0 380.0 0 0 {name=l41 lab=la4_n}
 C {lab_pin.sym} 880.0 360.0 0 1 {name=l42 lab=la1_p}
 C {lab_pin.sym} 880.0 380.0 0 1 {name=l43 lab=la1_n}
 C {lab_pin.sym} 720.0 400.0 0 0 {name=l44 lab=ibn_osc}
 C {lab_pin.sym} 780.0 320.0 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 780.0 480.0 0 0 {name=l46 lab=VSS}
-C {drv.sym} 1600 0 0 0 {name=xdrv}
-C {lab_pin.sym} 1520.0 -40.0 0 0 {name=l47 lab=la3_p}
-C {lab_pin.sym} 1520.0 -20.0 0 0 {name=l48 lab=la3_n}
-C {lab_pin.sym} 1680.0 -40.0 0 1 {name=l49 lab=OUTP}
-C {lab_pin.sym} 1680.0 -20.0 0 1 {name=l50 lab=OUTN}
-C {lab_pin.sym} 1520.0 0.0 0 0 {name=l51 lab=ibn_drv}
-C {lab_pin.sym} 1580.0 -80.0 0 0 {name=l52 lab=VDD}
-C {lab_pin.sym} 1580.0 80.0 0 0 {name=l53 lab=VSS}
+C {la_stage.sym} 1600 0 0 0 {name=xla4}
+C {lab_pin.sym} 1520.0 -40.0 0 0 {name=l97 lab=la3_p}
+C {lab_pin.sym} 1520.0 -20.0 0 0 {name=l98 lab=la3_n}
+C {lab_pin.sym} 1680.0 -40.0 0 1 {name=l99 lab=la4_p}
+C {lab_pin.sym} 1680.0 -20.0 0 1 {name=l100 lab=la4_n}
+C {lab_pin.sym} 1520.0 0.0 0 0 {name=l101 lab=ibn_la4}
+C {lab_pin.sym} 1520.0 20.0 0 0 {name=l102 lab=ibp_la4}
+C {lab_pin.sym} 1580.0 -80.0 0 0 {name=l103 lab=VDD}
+C {lab_pin.sym} 1580.0 80.0 0 0 {name=l104 lab=VSS}
+C {drv.sym} 2000 0 0 0 {name=xdrv}
+C {lab_pin.sym} 1920.0 -40.0 0 0 {name=l47 lab=la4_p}
+C {lab_pin.sym} 1920.0 -20.0 0 0 {name=l48 lab=la4_n}
+C {lab_pin.sym} 2080.0 -40.0 0 1 {name=l49 lab=OUTP}
+C {lab_pin.sym} 2080.0 -20.0 0 1 {name=l50 lab=OUTN}
+C {lab_pin.sym} 1920.0 0.0 0 0 {name=l51 lab=ibn_drv}
+C {lab_pin.sym} 1980.0 -80.0 0 0 {name=l52 lab=VDD}
+C {lab_pin.sym} 1980.0 80.0 0 0 {name=l53 lab=VSS}
 C {bias.sym} 400 800 0 0 {name=xbias}
 C {lab_pin.sym} 300.0 690.0 0 0 {name=l54 lab=IBIAS}
 C {lab_pin.sym} 500.0 690.0 0 1 {name=l55 lab=ibn_tia_sink}
@@ -80,18 +89,20 @@ C {lab_pin.sym} 500.0 810.0 0 1 {name=l61 lab=ibn_la2}
 C {lab_pin.sym} 500.0 830.0 0 1 {name=l62 lab=ibp_la2}
 C {lab_pin.sym} 500.0 850.0 0 1 {name=l63 lab=ibn_la3}
 C {lab_pin.sym} 500.0 870.0 0 1 {name=l64 lab=ibp_la3}
-C {lab_pin.sym} 500.0 890.0 0 1 {name=l65 lab=ibn_osc}
-C {lab_pin.sym} 500.0 910.0 0 1 {name=l66 lab=ibn_drv}
+C {lab_pin.sym} 500.0 890.0 0 1 {name=l105 lab=ibn_la4}
+C {lab_pin.sym} 500.0 910.0 0 1 {name=l106 lab=ibp_la4}
+C {lab_pin.sym} 500.0 930.0 0 1 {name=l65 lab=ibn_osc}
+C {lab_pin.sym} 500.0 950.0 0 1 {name=l66 lab=ibn_drv}
 C {lab_pin.sym} 360.0 650.0 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 360.0 950.0 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 360.0 990.0 0 0 {name=l68 lab=VSS}
 C {devices/capa.sym} 2000 400 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 2000 370 0 1 {name=l69 lab=tia_p}
 C {lab_pin.sym} 2000 430 0 1 {name=l70 lab=VSS}
-T {wire estimate} 2030 405 0 0 0.2 0.2 {}
+T {route from the drawn TIA's edge to la1} 2030 405 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2120 400 0 0 {name=Cw2 m=1 value=10f}
 C {lab_pin.sym} 2120 370 0 1 {name=l71 lab=tia_n}
 C {lab_pin.sym} 2120 430 0 1 {name=l72 lab=VSS}
-T {wire estimate} 2150 405 0 0 0.2 0.2 {}
+T {route from the drawn TIA's edge to la1} 2150 405 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2240 400 0 0 {name=Cw3 m=1 value=5f}
 C {lab_pin.sym} 2240 370 0 1 {name=l73 lab=sink_g}
 C {lab_pin.sym} 2240 430 0 1 {name=l74 lab=VSS}
@@ -112,11 +123,11 @@ C {devices/capa.sym} 2000 560 0 0 {name=Cw7 m=1 value=10f}
 C {lab_pin.sym} 2000 530 0 1 {name=l81 lab=la2_n}
 C {lab_pin.sym} 2000 590 0 1 {name=l82 lab=VSS}
 T {wire estimate} 2030 565 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2120 560 0 0 {name=Cw8 m=1 value=20f}
+C {devices/capa.sym} 2120 560 0 0 {name=Cw8 m=1 value=10f}
 C {lab_pin.sym} 2120 530 0 1 {name=l83 lab=la3_p}
 C {lab_pin.sym} 2120 590 0 1 {name=l84 lab=VSS}
 T {wire estimate} 2150 565 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2240 560 0 0 {name=Cw9 m=1 value=20f}
+C {devices/capa.sym} 2240 560 0 0 {name=Cw9 m=1 value=10f}
 C {lab_pin.sym} 2240 530 0 1 {name=l85 lab=la3_n}
 C {lab_pin.sym} 2240 590 0 1 {name=l86 lab=VSS}
 T {wire estimate} 2270 565 0 0 0.2 0.2 {}
@@ -128,6 +139,14 @@ C {devices/capa.sym} 2480 560 0 0 {name=Cw11 m=1 value=30f}
 C {lab_pin.sym} 2480 530 0 1 {name=l89 lab=OUTN}
 C {lab_pin.sym} 2480 590 0 1 {name=l90 lab=VSS}
 T {wire estimate} 2510 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 560 0 0 {name=Cw12 m=1 value=20f}
+C {lab_pin.sym} 2600 530 0 1 {name=l107 lab=la4_p}
+C {lab_pin.sym} 2600 590 0 1 {name=l108 lab=VSS}
+T {wire estimate} 2630 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2720 560 0 0 {name=Cw13 m=1 value=20f}
+C {lab_pin.sym} 2720 530 0 1 {name=l109 lab=la4_n}
+C {lab_pin.sym} 2720 590 0 1 {name=l110 lab=VSS}
+T {wire estimate} 2750 565 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p91 lab=IN}
 C {ipin.sym} -400 40 0 0 {name=p92 lab=IBIAS}
 C {opin.sym} -400 80 0 0 {name=p93 lab=OUTP}

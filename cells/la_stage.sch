@@ -36,13 +36,13 @@ C {lab_pin.sym} 420 230 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l12 lab=VSS}
 T {Rest of the tail, split because one device may not exceed 1000 um} 440 240 0 0 0.2 0.2 {}
 T {Input pair} -420 260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 100 0 0 {name=M1 L=0.15 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 100 0 0 {name=M1 L=0.15 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 70 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} -120 100 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} -80 130 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} -80 100 0 1 {name=l16 lab=VSS}
-T {Wide for a low Vgs, because la1 input sits at 0.8 V at cold} -60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M2 L=0.15 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Regular Vt keeps the on device saturated under a full swing at ff, 80 C. Wide for a low Vgs at cold} -60 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2 L=0.15 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} 280 100 0 0 {name=l18 lab=INN}
 C {lab_pin.sym} 320 130 0 1 {name=l19 lab=tail}
@@ -91,11 +91,11 @@ C {lab_pin.sym} 420 -620 0 1 {name=l45 lab=OUTP}
 C {lab_pin.sym} 420 -650 0 1 {name=l46 lab=VDD}
 T {Matches M6} 440 -610 0 0 0.2 0.2 {}
 T {Swing limit} -420 560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=R3 W=2 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 100 0 0 {name=R3 W=2.85 L=12.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 70 0 1 {name=l47 lab=OUTP}
 C {lab_pin.sym} 700 130 0 1 {name=l48 lab=OUTN}
 C {lab_pin.sym} 680 100 0 0 {name=l49 lab=VSS}
-T {Carries the off-side bleed current when switched, so the off output stays low enough for the next pair} 740 140 0 0 0.2 0.2 {}
+T {About 1.4 kohm. Carries the off-side bleed current when switched, so it sets the limited swing, near 0.5 V at ff, 80 C with high R} 740 140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 400 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 370 0 1 {name=l50 lab=OUTP}
 C {lab_pin.sym} 700 430 0 1 {name=l51 lab=VSS}

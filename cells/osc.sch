@@ -55,10 +55,10 @@ C {lab_pin.sym} 100 -730 0 1 {name=l22 lab=pre_n}
 C {lab_pin.sym} 100 -670 0 1 {name=l23 lab=filt_n}
 C {lab_pin.sym} 80 -700 0 0 {name=l24 lab=VSS}
 T {Matches R1} 140 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -700 0 0 {name=C1 W=36 L=36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -700 0 0 {name=C1 W=38 L=38 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -730 0 1 {name=l25 lab=filt_p}
 C {lab_pin.sym} 400 -670 0 1 {name=l26 lab=filt_n}
-T {Across the filter outputs, acting as twice its value per side} 440 -660 0 0 0.2 0.2 {}
+T {5.8 pF in two 38 um squares, for a corner under 1 MHz with four stages in the loop} 440 -660 0 0 0.2 0.2 {}
 T {Bias} -420 -260 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l27 lab=IBN_OSC}

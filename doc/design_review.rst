@@ -9,13 +9,19 @@ krait-rx design review
 1 Findings
 ==========
 
-The plan was reviewed twice before design work, by readers who had no part
-in it and worked concrete cases by hand. The first review gave DR1 to DR7,
-the second gave SR1 to SR3. Each finding is kept below with the test or run
-that covers it. A finding whose test is not built yet is on the pending list
+The plan and the landed chain were checked against the specification four
+times. Each check read the plan or the built netlists, worked concrete cases
+through them (headroom, range, stability and start-up at the worst corner,
+with real loads), and kept only the faults that a failing case shows. The
+first two checks worked by hand from the kit's parameter files and gave DR1
+to DR7 and SR1 to SR3. The third ran the landed chain's benches at the
+crossings of the specification's ranges and gave RV1 to RV5. The fourth read
+the layout and model plan, with scratch runs of the built netlists, and gave
+DR8 to DR11. Each finding is kept below with the test or run that covers it.
+A finding whose test is not built yet is on the pending list
 (signoff/pending) under the part that will carry it.
 
-The first table lists the findings of the first review.
+The first table lists the findings of the first check.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +89,7 @@ The first table lists the findings of the first review.
        kept at 7 or more to hold the input ripple down.
      - supply_rejection row at the slow, cold and fast corners
 
-The second table lists the findings of the second review.
+The second table lists the findings of the second check.
 
 .. list-table::
    :header-rows: 1
@@ -142,8 +148,8 @@ written. The table below records what each one does.
      - The -3 dB point is the first fall below the 50 MHz gain divided by
        the square root of 2, searched from 50 MHz upwards.
 
-3 Resolution of the second review
-=================================
+3 Resolution of the second check
+================================
 
 SR1 held for the plan and is fixed. A 1.01 kohm res_high_po joins each
 limiting stage's two outputs and carries the off side's bleed current, so the
@@ -172,12 +178,122 @@ corner, on the schematic. At a
 (0.076 uA without mismatch), and the IN sink kept 82 mV of Vds - Vdsat in
 the block bench. Every other bench of the chain also met its row there. The
 headroom bench read 5.5 mV on la3's pair while switched, which is positive
-but thin, and is kept for the corner work.
+but thin. It became RV2 and is resolved in section 4.
 
-4 Faults found while building
+4 Resolution of the third and fourth checks
+===========================================
+
+The table below lists the findings of the third and fourth checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - At ff, 1.62 V, 80 C with low resistors and capacitors the stage
+       gains fall to 1.84 to 1.93 and the driver's to 1.36, and the eye is
+       252 mV against 300 mV.
+     - high
+     - A fourth limiting stage, la4, inside the offset loop, whose sense
+       moves to la4. R3 across each stage's outputs rises to about
+       1.4 kohm, which the regular-Vt pairs of RV2 allow.
+     - every row at the fast_hot corner of signoff/krait_rx.toml in CI, and
+       the crossings' table (`make crossings`, doc/crossings.md)
+   * - RV2
+     - la3's pair keeps 5.4 mV of Vds - Vdsat while switched at ff, 1.62 V,
+       80 C with high passives, and a mend for RV1 pushes it into triode.
+     - medium
+     - The pairs of la1 to la4 are regular-Vt devices, whose threshold sits
+       about 165 mV above the lvt device's at that crossing.
+     - headroom row at the cold corner in CI, and the headroom bench at
+       every corner and crossing in the crossings' table
+   * - RV3
+     - The loops, with corners of 0.2 to 0.65 MHz, follow the data's density
+       of ones over a few hundred bits, which no row sees.
+     - medium
+     - The datasheet states both loops' corners and the data that they
+       suit. A slower tracking corner after a fast acquisition is later work.
+     - the datasheet and a long model eye, both built with the model
+       (pending: datasheet, model)
+   * - RV4
+     - This document's opening implied that people did the review.
+     - low
+     - The opening says what was read and worked.
+     - section 1 of this document
+   * - RV5
+     - The eye plot had no axes and was written by a PNG encoder of the
+       project's own.
+     - low
+     - scripts/eye_plot.tcl hands the folded traces to gnuplot, which draws
+       time in ps and voltage in mV.
+     - `make plots`, tests/unit/eye_plot.test
+   * - DR8
+     - The offset row and the locked supply rejection row name their four
+       corners, so neither ran at fast_hot, where the first cut's offset
+       reached 2.18 uA.
+     - high
+     - fast_hot joins the offset row's corners, and the own row
+       supply_rejection_fast_hot holds supply rejection there with the same
+       20 samples.
+     - offset and supply_rejection_fast_hot rows in CI
+   * - DR9
+     - A pole-only model section cannot follow the active-inductor stage.
+     - medium
+     - A real zero in each stage's section and a complex pole pair for the
+       TIA, each stage fitted with its own load.
+     - model_agreement row and a test of the fit, both built with the model
+       (pending: model)
+   * - DR10
+     - Raising the tails alone gives no gain, and a fourth stage after la3
+       sits outside the offset loop and worsens the offset.
+     - medium
+     - The fourth stage sits inside the loop (RV1), and the choice was
+       judged by the offset row at fast_hot, the eye, the headroom row at
+       cold and the twin crossing with high passives.
+     - eye, bandwidth and offset rows at fast_hot and the headroom row at
+       cold in CI, and the crossings' table
+   * - DR11
+     - Four equal-width strips for the TIA's resistors merge 1.6% off the
+       loads' width, and a dummy strip with its ends on two nets counts as a
+       device.
+     - low
+     - The loads and the feedback resistors are matched as separate pairs at
+       the schematic's widths, and both ends of each dummy strip are on VSS.
+     - lvs item of signoff/tia.toml in CI
+
+RV1 and DR10 held and are fixed inside the offset loop. la4 follows la3, the
+offset loop senses la4, and the resistor across each stage's outputs rose to
+about 1.4 kohm. The fast_hot corner of signoff/krait_rx.toml holds every
+row without its own corner list there. In `make crossings` (doc/crossings.md,
+extracted TIA) the eye at fast_hot reads 450.0 mV against 252 mV before, the
+chain's 50 MHz transimpedance 29.1 kohm against 13.5 kohm, and the least eye
+over all 13 corners and crossings is 422.3 mV, at ss, 1.62 V, -20 C with low
+passives (cold_rclow). The eye bench with 20 fixed-seed mismatch samples was
+then run once outside CI at that corner (`signoff sim benches/crossings.toml
+eye --corner cold_rclow --samples 20 -D corner=cold_rclow`, extracted TIA).
+Its worst sample reads 406.5 mV (sample 17, 200 uA mean), and none of the
+40 runs has a bit error. CI runs the same 20 samples at the typical corner
+and at fast_hot.
+
+RV2 held and is fixed. In `make crossings` the headroom bench reads at least
+67.2 mV at every corner and crossing (slow), 70.3 mV at the cold corner and
+70.6 mV at ff, 1.62 V, 80 C with high passives, where it read 5.4 mV before.
+No corner or crossing stays below the plan's 50 mV.
+
+DR8 held and is fixed by the rows named in the table. {DR8}
+
+DR11 is met by the drawn TIA, whose LVS matches with R1 and R2 at 5.73 um
+and R3, R4 and their two dummy strips at 1.41 um.
+
+5 Faults found while building
 =============================
 
-The table below lists the faults that the benches found in the first cut.
+The table below lists the faults that the benches and checks found in the first cut, in the mend of RV1 and in the drawn TIA.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +320,38 @@ The table below lists the faults that the benches found in the first cut.
      - None yet. The offset loop removes what reaches the limiters, and the
        offset row bounds what is left at the output.
      - offset row, startup row
+   * - B3
+     - With four stages of lvt pairs and R3 unchanged, la4's pair read
+       -14.1 mV of Vds - Vdsat while switched at ff, 1.62 V, 80 C with high
+       passives, where the lvt threshold is 0.50 V and the limited swing
+       0.53 V (signoff sim, schematic).
+     - high
+     - Regular-Vt pairs, after a shorter R3 bought too little margin for
+       the gain it cost.
+     - headroom row at cold, headroom bench in the crossings' table
+   * - B4
+     - With la4 inside the offset loop, the loop's unity gain rose to 0.42
+       to 2.09 MHz over the corners and crossings (osc_loop, signoff sim,
+       schematic).
+     - medium
+     - osc's C1 is two 38 um MIM squares (5.8 pF) in place of one 36 um
+       square.
+     - osc_stability and startup rows, osc_loop in the crossings' table
+   * - B5
+     - The generator's full metal4 cover of the dummy MIM C1 extracted as
+       18 fF of wiring on INB, so the extracted INB carried 52.2 fF against
+       32.0 fF on IN (signoff extract).
+     - medium
+     - C1's top contact covers 5% of the plate, one strip on the edge that
+       faces the INB route.
+     - IN and INB capacitance in the TIA layout note, supply rejection
+       rows on the extracted TIA
+   * - B6
+     - With dcc, la_stage, osc, drv and bias listed in signoff/tia.toml with
+       no layout, signoff held the transimpedance row as met on the
+       schematic, so it failed although the extracted TIA met it.
+     - low
+     - signoff/tia.toml lists the TIA alone, and the bench takes the other
+       blocks from its include of the top netlist as the TIA's load and
+       bias.
+     - transimpedance row of signoff/tia.toml in CI

@@ -1,0 +1,520 @@
+# ---------------------------------------------------------------------------
+# tia.tcl   Magic layout of the balanced shunt-feedback TIA
+# ---------------------------------------------------------------------------
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out  [file join $root build layout]
+file mkdir $out
+file delete {*}[glob -nocomplain -directory $out *.mag]
+cd $out
+
+drc off
+snap internal
+load tia -force
+box values 0 0 0 0
+
+# ---------------------------------------------------------------------------
+# Drawing helpers, in um
+# ---------------------------------------------------------------------------
+proc grid {value} { return [expr {round($value * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc patch {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Vias from metal `lower` up to metal `upper`. Metal1's pad is the least
+# that via1 needs, so that it fits on a device's 0.23 um strip.
+proc vias {x y lower upper {width 0.4} {height 0.4}} {
+    set contact {1 via1 2 via2 3 via3}
+    for {set level $lower} {$level < $upper} {incr level} {
+        set w [expr {$level == 1 ? max($width, 0.26) : max($width, 0.4)}]
+        set h [expr {$level == 1 ? max($height, 0.26) : max($height, 0.4)}]
+        set pad [expr {$level == 1 ? 0.06 : 0.12}]
+        patch m$level $x $y [expr {$w + $pad}] [expr {$h + $pad}]
+        patch [dict get $contact $level] $x $y $w $h
+        patch m[expr {$level + 1}] $x $y [expr {$w + 0.12}] [expr {$h + 0.12}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+}
+
+# A kit device from its generator, with the device's own origin at (x, y)
+proc device {type name x y orient args} {
+    set params [sky130::${type}_defaults]
+    foreach {key value} $args { dict set params $key $value }
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$params
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $def $orient child 0 0
+    identify $name
+    select clear
+}
+
+# Tap rings on a centre-line box, with metal1 over their contacts
+proc ring_metal {x1 y1 x2 y2} {
+    foreach y [list $y1 $y2] {
+        rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+        rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+    }
+    foreach x [list $x1 $x2] {
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.115}] [expr {$x + 0.115}] [expr {$y2 + 0.115}]
+    }
+}
+
+proc ptap_ring {x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    sky130::subconn_guard_draw
+    ring_metal $x1 $y1 $x2 $y2
+}
+
+proc ntap_ring {x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    sky130::nwell_draw
+    ring_metal $x1 $y1 $x2 $y2
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+# The IN half lies left of x = 0 and the INB half right of it. Vertical
+# metal3 carries the spines and rails, horizontal metal2 the tracks and
+# straps, and metal1 the device strips and gate bars.
+set nfet sky130_fd_pr__nfet_01v8
+set lvt  sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set rhi  sky130_fd_pr__res_high_po
+
+set leftEdge   -25.6
+set r8X        -22.9
+set sinkbX     -21.2
+set vssLeft    -19.6
+set vddLeft    -17.8
+set inX        -16.0
+set outnX       -2.0
+set vcasX       -0.7
+set outpX        2.0
+set inbX        16.0
+set vddRight    17.8
+set vssRight    19.6
+set c1X         30.4
+set r9X         11.5
+set c2X         14.6
+
+set y1  19.0
+set y2  31.2
+set y3  40.2
+set y4  52.4
+set y5  64.8
+set y6  95.1
+set top 116.7
+
+# Supply straps, rail to rail
+proc strap {net y {width 1.0}} {
+    global vddLeft vddRight vssLeft vssRight
+    if {$net eq "VDD"} {
+        set left $vddLeft
+        set right $vddRight
+    } else {
+        set left $vssLeft
+        set right $vssRight
+    }
+    rect m2 [expr {$left - 0.5}] [expr {$y - $width / 2}] [expr {$right + 0.5}] [expr {$y + $width / 2}]
+    foreach x [list $left $right] {
+        patch via2 $x $y 0.6 [expr {$width - 0.2}]
+        patch m3 $x $y 1.0 [expr {$width - 0.1}]
+    }
+}
+
+# A strap over a ring side, joined to the ring's metal1 every 2 um
+proc ring_strap {net y x1 x2 {width 0.7}} {
+    strap $net $y $width
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 2.0}]} {
+        vias $x $y 1 2 0.5 0.26
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Sinks: M7 (IN), M8 (INB) and M9 (reference), degenerated by R5 to R7
+# ---------------------------------------------------------------------------
+# Columns of two 10/1 fingers, D M7 M8 M9 M9 M8 M7 D.
+set tracks [dict create IN 4.3 inb 2.8 IBN_SINK 1.3 src_ref -0.2 src_inb -1.7 src_in -3.2]
+set source [dict create M7 src_in M8 src_inb M9 src_ref]
+set drain  [dict create M7 IN M8 inb M9 IBN_SINK]
+set gates  [dict create M7 [expr {$y1 - 6.0}] M8 [expr {$y1 - 6.8}]]
+
+foreach {net offset} $tracks {
+    set y [expr {$y1 + $offset}]
+    rect m2 -13.0 [expr {$y - 0.5}] 13.0 [expr {$y + 0.5}]
+}
+dict for {dev y} $gates {
+    rect m2 -13.0 [expr {$y - 0.25}] 13.0 [expr {$y + 0.25}]
+}
+
+set column 0
+foreach dev {D M7 M8 M9 M9 M8 M7 D} {
+    set x [expr {($column - 3.5) * 3.2}]
+    incr column
+    device $nfet ${dev}_$column $x $y1 0 w 10 l 1 nf 2 guard 0 topc 0 botc 1
+    if {$dev eq "D"} {
+        rect m1 [expr {$x - 1.405}] [expr {$y1 - 5.235}] [expr {$x + 1.405}] [expr {$y1 + 5.155}]
+        continue
+    }
+    set ys [expr {$y1 + [dict get $tracks [dict get $source $dev]]}]
+    set yd [expr {$y1 + [dict get $tracks [dict get $drain $dev]]}]
+    vias [expr {$x - 1.29}] $ys 1 2 0.26 0.8
+    vias [expr {$x + 1.29}] $ys 1 2 0.26 0.8
+    vias $x $yd 1 2 0.26 0.8
+    rect m1 [expr {$x - 1.125}] [expr {$y1 - 5.235}] [expr {$x + 1.125}] [expr {$y1 - 5.005}]
+    if {$dev eq "M9"} {
+        rect m1 [expr {$x - 0.6}] [expr {$y1 - 5.235}] [expr {$x + 0.6}] [expr {$y1 - 4.845}]
+    } else {
+        set yg [dict get $gates $dev]
+        rect m1 [expr {$x - 0.15}] [expr {$yg - 0.25}] [expr {$x + 0.15}] [expr {$y1 - 5.005}]
+        vias $x $yg 1 2 0.26 0.26
+    }
+}
+ptap_ring -13.4 [expr {$y1 - 7.8}] 13.4 [expr {$y1 + 5.9}]
+rect m1 -13.4 [expr {$y1 - 5.235}] -12.6 [expr {$y1 + 5.155}]
+rect m1 12.6 [expr {$y1 - 5.235}] 13.4 [expr {$y1 + 5.155}]
+ring_strap VSS [expr {$y1 - 7.8}] -13.4 13.4
+
+# Degeneration resistors
+set yR 5.3
+foreach {name x net} {R5 -3.2 src_in R7 0.0 src_ref R6 3.2 src_inb} {
+    device ${rhi}_1p41 $name $x $yR 0 l 3 guard 0
+    set ytrack [expr {$y1 + [dict get $tracks $net]}]
+    vias $x [expr {$yR + 2.3}] 1 3 0.4 1.0
+    rect m3 [expr {$x - 0.3}] [expr {$yR + 2.3}] [expr {$x + 0.3}] $ytrack
+    vias $x $ytrack 2 3 0.4 0.6
+    vias $x [expr {$yR - 2.5}] 1 2 0.4 0.8
+}
+strap VDD 1.0
+strap VSS 2.8
+
+# ---------------------------------------------------------------------------
+# Input pair: M1 (IN) and M2 (INB), common centroid
+# ---------------------------------------------------------------------------
+# Single 5/0.15 fingers ABBA ABBA ... with a dummy at each end. M1 takes
+# its gate contact at the top and M2 at the bottom, so each gate has one
+# metal1 bar of the same length. M2's fingers sit 0.31 um lower to line
+# their strips up with M1's.
+set pairTracks [dict create VSS -1.7 cas_in -0.3 cas_inb 1.1]
+foreach {net offset} $pairTracks {
+    set y [expr {$y2 + $offset}]
+    set end [expr {$net eq "VSS" ? 14.9 : 13.0}]
+    rect m2 -$end [expr {$y - 0.5}] $end [expr {$y + 0.5}]
+}
+# The sources' track runs on to the VSS rails, since the ring's metal1 is
+# too narrow for the pair's 4 mA.
+set yVss [expr {$y2 - 1.7}]
+foreach x {-14.9 14.9} { vias $x $yVss 1 2 0.26 0.8 }
+strap VSS $yVss
+
+for {set k 0} {$k < 26} {incr k} {
+    set x [expr {($k - 12.5) * 1.1}]
+    set finger [expr {($k - 1) % 4}]
+    if {$k == 0 || $k == 25} {
+        device $lvt D_$k $x $y2 0 w 5 l 0.15 nf 1 guard 0 topc 1 botc 0
+        rect m1 [expr {$x - 0.335}] [expr {$y2 - 2.655}] [expr {$x + 0.335}] [expr {$y2 + 2.735}]
+        continue
+    }
+    if {$finger == 0 || $finger == 3} {
+        device $lvt M1_$k $x $y2 0 w 5 l 0.15 nf 1 guard 0 topc 1 botc 0
+        set net cas_in
+    } else {
+        device $lvt M2_$k $x [expr {$y2 - 0.31}] 0 w 5 l 0.15 nf 1 guard 0 topc 0 botc 1
+        set net cas_inb
+    }
+    vias [expr {$x - 0.22}] $yVss 1 2 0.26 0.8
+    vias [expr {$x + 0.22}] [expr {$y2 + [dict get $pairTracks $net]}] 1 2 0.26 0.8
+}
+ptap_ring -14.9 [expr {$y2 - 3.85}] 14.9 [expr {$y2 + 3.35}]
+rect m1 -14.9 [expr {$y2 - 2.655}] -14.0 [expr {$y2 + 2.735}]
+rect m1 14.0 [expr {$y2 - 2.655}] 14.9 [expr {$y2 + 2.735}]
+ring_strap VSS [expr {$y2 - 3.85}] -14.9 14.9
+strap VDD [expr {$y1 + 6.9}]
+
+# Gate bars
+set barLeft  [expr {-11.5 * 1.1 - 0.145}]
+set barRight [expr {11.5 * 1.1 + 0.145}]
+rect m1 $barLeft [expr {$y2 + 2.505}] $barRight [expr {$y2 + 2.835}]
+rect m1 $barLeft [expr {$y2 - 3.145}] $barRight [expr {$y2 - 2.815}]
+set yInBar  [expr {$y2 + 2.67}]
+set yInbBar [expr {$y2 - 2.98}]
+vias [expr {$barLeft + 0.2}] $yInBar 1 2 0.26 0.26
+rect m2 $inX [expr {$y2 + 2.505}] [expr {$barLeft + 0.35}] [expr {$y2 + 2.835}]
+vias [expr {$barRight - 0.2}] $yInbBar 1 2 0.26 0.26
+rect m2 [expr {$barRight - 0.35}] [expr {$y2 - 3.145}] $inbX [expr {$y2 - 2.815}]
+
+# ---------------------------------------------------------------------------
+# Cascodes: M3 (IN), M4 (INB) and the replica M12
+# ---------------------------------------------------------------------------
+# Columns of two 5/0.15 fingers ABBAAB M12 BAABBA, dummies at the ends.
+# The generator alternates gate contacts at this length, so the vcas bars
+# run along both the top and the bottom.
+set cascodeTracks [dict create OUTP -0.04 cas_inb 0.68 cas_in 1.4 OUTN 2.12]
+foreach {net offset} $cascodeTracks {
+    set y [expr {$y3 + $offset}]
+    rect m2 -10.2 [expr {$y - 0.28}] 10.2 [expr {$y + 0.28}]
+}
+set order {D A B B A A B R B A A B B A D}
+for {set k 0} {$k < 15} {incr k} {
+    set x [expr {($k - 7) * 1.6}]
+    switch [lindex $order $k] {
+        D {
+            device $lvt D_c$k $x $y3 0 w 5 l 0.15 nf 2 guard 0
+            rect m1 [expr {$x - 0.595}] [expr {$y3 - 2.89}] [expr {$x + 0.595}] [expr {$y3 + 2.89}]
+        }
+        R {
+            device $lvt M12 $x [expr {$y3 - 1.655}] 0 w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
+            rect m1 [expr {$x - 0.335}] [expr {$y3 - 2.66}] [expr {$x - 0.105}] [expr {$y3 - 2.5}]
+        }
+        A {
+            device $lvt M3_$k $x $y3 0 w 5 l 0.15 nf 2 guard 0
+            foreach dx {-0.48 0.48} { vias [expr {$x + $dx}] [expr {$y3 + 1.4}] 1 2 0.26 0.36 }
+            vias $x [expr {$y3 + 2.12}] 1 2 0.26 0.36
+        }
+        B {
+            device $lvt M4_$k $x $y3 0 w 5 l 0.15 nf 2 guard 0
+            foreach dx {-0.48 0.48} { vias [expr {$x + $dx}] [expr {$y3 + 0.68}] 1 2 0.26 0.36 }
+            vias $x [expr {$y3 - 0.04}] 1 2 0.26 0.36
+        }
+    }
+}
+rect m1 [expr {-6 * 1.6 + 0.095}] [expr {$y3 + 2.66}] [expr {6 * 1.6 + 0.385}] [expr {$y3 + 2.99}]
+rect m1 [expr {-6 * 1.6 - 0.385}] [expr {$y3 - 2.99}] [expr {6 * 1.6 - 0.095}] [expr {$y3 - 2.66}]
+ptap_ring -12.6 [expr {$y3 - 3.5}] 12.6 [expr {$y3 + 3.4}]
+rect m1 -12.6 [expr {$y3 - 2.89}] -11.6 [expr {$y3 + 2.89}]
+rect m1 11.6 [expr {$y3 - 2.89}] 12.6 [expr {$y3 + 2.89}]
+ring_strap VSS [expr {$y3 - 3.5}] -12.6 12.6 0.5
+strap VDD [expr {$y2 + 4.1}]
+
+# Pair drains to cascode sources
+foreach {net x} {cas_in -8.8 cas_inb 8.8} {
+    set ya [expr {$y2 + [dict get $pairTracks $net]}]
+    set yb [expr {$y3 + [dict get $cascodeTracks $net]}]
+    vias $x $ya 2 3 0.4 0.6
+    vias $x $yb 2 3 0.4 0.4
+    rect m3 [expr {$x - 0.5}] $ya [expr {$x + 0.5}] $yb
+}
+
+# vcas to both bars and M11
+vias $vcasX [expr {$y3 + 2.825}] 1 3 0.26 0.26
+vias $vcasX [expr {$y3 - 2.825}] 1 2 0.26 0.26
+rect m2 [expr {$vcasX - 0.2}] [expr {$y3 - 2.95}] [expr {$vcasX + 0.2}] [expr {$y3 - 1.2}]
+vias $vcasX [expr {$y3 - 1.2}] 2 3
+rect m3 [expr {$vcasX - 0.25}] [expr {$y3 - 1.2}] [expr {$vcasX + 0.25}] [expr {$y5 + 2.4}]
+
+# cas_ref to R9
+vias 0.22 [expr {$y3 - 1.5}] 1 3 0.26 0.4
+rect m2 0.22 [expr {$y3 - 1.7}] $r9X [expr {$y3 - 1.3}]
+vias $r9X [expr {$y3 - 1.5}] 2 3
+rect m3 [expr {$r9X - 0.3}] [expr {$y3 - 1.5}] [expr {$r9X + 0.3}] [expr {$y4 - 4.5}]
+
+# ---------------------------------------------------------------------------
+# Resistors: loads R1, R2 and feedback R3, R4 between dummy strips
+# ---------------------------------------------------------------------------
+# Every strip runs vertically. The loads' VDD ends face down and their
+# output ends up, beside the feedback resistors' output ends. Each output
+# has a jog of its own across the feedback pair, and each strip lands on
+# its jog with a via.
+device ${rhi}_5p73 R1 -7.405 $y4 0 l 7.5 guard 0
+device ${rhi}_5p73 R2 7.405 $y4 0 l 7.5 guard 0
+device ${rhi}_1p41 RD_1 -2.835 $y4 0 l 7.5 guard 0
+device ${rhi}_1p41 R3 -0.945 $y4 0 l 7.5 guard 0
+device ${rhi}_1p41 R4 0.945 $y4 0 l 7.5 guard 0
+device ${rhi}_1p41 RD_2 2.835 $y4 0 l 7.5 guard 0
+device ${rhi}_0p35 R9 $r9X [expr {$y4 + 0.5}] 0 l 8.5 guard 0
+
+set yLine   [expr {$y4 - 6.75}]
+set yVddRes [expr {$y4 - 7.9}]
+set jog     [dict create OUTN [expr {$y4 + 4.35}] OUTP [expr {$y4 + 5.15}]]
+set yVssRes [expr {$y4 + 6.9}]
+strap VDD $yVddRes
+strap VSS $yVssRes
+
+foreach {x net} {-7.405 OUTN 7.405 OUTP} {
+    rect m1 [expr {$x - 2.0}] [expr {$yVddRes - 0.3}] [expr {$x + 2.0}] [expr {$y4 - 5.6}]
+    vias $x $yVddRes 1 2 3.6 0.6
+    vias $x [dict get $jog $net] 1 2 4.0 0.3
+}
+foreach x {-2.835 2.835} {
+    rect m1 [expr {$x - 0.3}] [expr {$y3 + 3.4}] [expr {$x + 0.3}] [expr {$y4 - 5.6}]
+    rect m1 [expr {$x - 0.3}] [expr {$y4 + 5.6}] [expr {$x + 0.3}] [expr {$yVssRes + 0.3}]
+    vias $x $yVssRes 1 2 0.4 0.6
+}
+rect m1 [expr {$r9X - 0.3}] [expr {$y4 + 6.4}] [expr {$r9X + 0.3}] [expr {$yVssRes + 0.3}]
+vias $r9X $yVssRes 1 2 0.4 0.6
+vias $r9X [expr {$y4 - 4.5}] 1 3 0.26 0.8
+
+foreach {x net end} {-0.945 IN -16.5 0.945 inb 16.5} {
+    rect m1 [expr {$x - 0.3}] [expr {$yLine - 0.25}] [expr {$x + 0.3}] [expr {$y4 - 5.6}]
+    vias $x $yLine 1 2 0.4 0.26
+    rect m2 [expr {min($x, $end)}] [expr {$yLine - 0.25}] [expr {max($x, $end)}] [expr {$yLine + 0.25}]
+}
+foreach {x net} {-0.945 OUTN 0.945 OUTP} {
+    vias $x [dict get $jog $net] 1 2 1.0 0.3
+}
+set y [dict get $jog OUTN]
+rect m2 -7.9 [expr {$y - 0.25}] 1.3 [expr {$y + 0.25}]
+set y [dict get $jog OUTP]
+rect m2 -1.3 [expr {$y - 0.25}] 7.9 [expr {$y + 0.25}]
+
+# ---------------------------------------------------------------------------
+# Loads: PMOS bleeds M5 (OUTN), M6 (OUTP) and bias M10, M11 in one n-well
+# ---------------------------------------------------------------------------
+# Columns of two 5/0.3 fingers, D M5 M6 M11 M10 M6 M5 D, all gates on
+# one bar at the bottom. VDD runs between the two output tracks to keep
+# them apart.
+set loadTracks [dict create OUTN -1.7 VDD -0.75 OUTP 0.6]
+foreach {net offset} $loadTracks {
+    set y [expr {$y5 + $offset}]
+    set half [expr {$net eq "VDD" ? 0.35 : 0.3}]
+    set end [expr {$net eq "VDD" ? 8.3 : 4.9}]
+    rect m2 -$end [expr {$y - $half}] $end [expr {$y + $half}]
+}
+set yVddLoad [expr {$y5 - 0.75}]
+foreach x {-8.0 8.0} { vias $x $yVddLoad 1 2 0.26 0.5 }
+# The bias columns stand 0.1 um further off, so that their shorter p+
+# implants leave no notch against the bleeds'.
+set order {D M5 M6 M11 M10 M6 M5 D}
+set columns {-6.4 -4.6 -2.8 -0.9 0.9 2.8 4.6 6.4}
+for {set k 0} {$k < 8} {incr k} {
+    set x [lindex $columns $k]
+    set dev [lindex $order $k]
+    switch $dev {
+        D {
+            device $pfet D_l$k $x $y5 0 w 5 l 0.3 nf 2 guard 0 topc 0 botc 1
+            rect m1 [expr {$x - 0.705}] [expr {$y5 - 2.755}] [expr {$x + 0.705}] [expr {$y5 + 2.68}]
+        }
+        M11 {
+            device $pfet M11 $x [expr {$y5 - 1.5}] 0 w 2 l 0.3 nf 1 guard 0 topc 0 botc 1
+            vias [expr {$x - 0.295}] $yVddLoad 1 2 0.26 0.4
+            rect m1 [expr {$x + 0.18}] [expr {$y5 - 0.4}] [expr {$x + 0.41}] [expr {$y5 + 2.55}]
+            vias [expr {$x + 0.295}] [expr {$y5 + 2.4}] 1 3 0.26 0.26
+            rect m3 $vcasX [expr {$y5 + 2.15}] [expr {$x + 0.5}] [expr {$y5 + 2.65}]
+        }
+        M10 {
+            device $pfet M10 $x [expr {$y5 - 0.5}] 0 w 4 l 0.3 nf 1 guard 0 topc 0 botc 1
+            vias [expr {$x - 0.295}] $yVddLoad 1 2 0.26 0.4
+            rect m1 [expr {$x + 0.18}] [expr {$y5 - 2.6}] [expr {$x + 0.41}] [expr {$y5 - 2.3}]
+        }
+        default {
+            device $pfet ${dev}_$k $x $y5 0 w 5 l 0.3 nf 2 guard 0 topc 0 botc 1
+            set net [expr {$dev eq "M5" ? "OUTN" : "OUTP"}]
+            foreach dx {-0.59 0.59} { vias [expr {$x + $dx}] $yVddLoad 1 2 0.26 0.4 }
+            vias $x [expr {$y5 + [dict get $loadTracks $net]}] 1 2 0.26 0.4
+        }
+    }
+}
+rect m1 -5.04 [expr {$y5 - 2.855}] 5.04 [expr {$y5 - 2.525}]
+ntap_ring -8.0 [expr {$y5 - 3.55}] 8.0 [expr {$y5 + 3.5}]
+rect m1 -8.0 [expr {$y5 - 2.755}] -7.0 [expr {$y5 + 2.68}]
+rect m1 7.0 [expr {$y5 - 2.755}] 8.0 [expr {$y5 + 2.68}]
+ring_strap VDD [expr {$y5 - 3.55}] -8.0 8.0
+ring_strap VDD [expr {$y5 + 3.5}] -8.0 8.0
+
+# ---------------------------------------------------------------------------
+# Capacitors: C2 in two halves beside the output channel, C1 beside M2
+# ---------------------------------------------------------------------------
+# Each half of C2 is two 20x20 units. The left half is mirrored so that
+# the top plates face the channel, where a metal4 bridge joins them.
+device sky130_fd_pr__cap_mim_m3_1 C2_1 -$c2X $y6 h w 20 l 20 ny 2
+device sky130_fd_pr__cap_mim_m3_1 C2_2 $c2X $y6 0 w 20 l 20 ny 2
+foreach dy {-10.0 10.0} {
+    rect m4 -4.4 [expr {$y6 + $dy - 0.5}] 4.4 [expr {$y6 + $dy + 0.5}]
+}
+# C1's top contact is one strip on its west edge. The default full cover of
+# metal4 extracts as 18 fF of wiring to the bottom plate, which would
+# unbalance INB against IN in every bench on the extracted TIA.
+device sky130_fd_pr__cap_mim_m3_1 C1 $c1X $y2 0 w 14 l 14 ccov +5
+foreach dy {-4.0 4.0} {
+    rect m3 $vssRight [expr {$y2 + $dy - 0.5}] 22.8 [expr {$y2 + $dy + 0.5}]
+}
+
+# ---------------------------------------------------------------------------
+# Spines and rails
+# ---------------------------------------------------------------------------
+foreach x [list $vddLeft $vddRight] {
+    rect m3 [expr {$x - 0.5}] 0.5 [expr {$x + 0.5}] [expr {$y5 + 3.9}]
+}
+foreach x [list $vssLeft $vssRight] {
+    rect m3 [expr {$x - 0.5}] 2.3 [expr {$x + 0.5}] [expr {$y6 - 15.0}]
+}
+
+# IN and INB mirror each other: each spine runs on metal3 from the sink
+# row to the feedback resistor row, and a metal2 stub at the height of the
+# input pair takes IN to the left edge and INB to C1.
+set ySpine [expr {$y1 + 2.3}]
+foreach {x net side} [list $inX IN -1 $inbX inb 1] {
+    rect m3 [expr {$x - 0.5}] $ySpine [expr {$x + 0.5}] [expr {$yLine + 0.3}]
+    set yTrack [expr {$y1 + [dict get $tracks $net]}]
+    rect m2 [expr {min($x, 13.0 * $side)}] [expr {$yTrack - 0.5}] [expr {max($x, 13.0 * $side)}] [expr {$yTrack + 0.5}]
+    vias $x $yTrack 2 3 0.6 0.6
+    vias $x $yLine 2 3 0.6 0.3
+    vias $x $y2 2 3 0.6 0.4
+}
+vias $inX $yInBar 2 3 0.6 0.26
+vias $inbX $yInbBar 2 3 0.6 0.26
+rect m2 $leftEdge [expr {$y2 - 0.3}] $inX [expr {$y2 + 0.3}]
+rect m2 $inbX [expr {$y2 - 0.3}] 20.9 [expr {$y2 + 0.3}]
+vias 20.9 $y2 2 4 0.4 0.4
+rect m4 20.6 [expr {$y2 - 0.3}] 23.2 [expr {$y2 + 0.3}]
+
+# Outputs from the cascodes up through the channel of C2. Above the loads
+# they carry no bias current, so they narrow there.
+foreach {x net} [list $outnX OUTN $outpX OUTP] {
+    rect m3 [expr {$x - 0.5}] [expr {$y3 + [dict get $cascodeTracks $net]}] [expr {$x + 0.5}] [expr {$y5 + 1.2}]
+    rect m3 [expr {$x - 0.3}] [expr {$y5 + 1.2}] [expr {$x + 0.3}] $top
+    vias $x [expr {$y3 + [dict get $cascodeTracks $net]}] 2 3 0.6 0.4
+    vias $x [dict get $jog $net] 2 3 0.6 0.4
+    vias $x [expr {$y5 + [dict get $loadTracks $net]}] 2 3 0.6 0.4
+}
+
+# Sink gates and R8
+set ySinkG  [dict get $gates M7]
+set ySinkbG [dict get $gates M8]
+set yIbn    [expr {$y1 + [dict get $tracks IBN_SINK]}]
+rect m2 $leftEdge [expr {$ySinkG - 0.25}] -13.0 [expr {$ySinkG + 0.25}]
+rect m2 [expr {$sinkbX - 0.3}] [expr {$ySinkbG - 0.25}] -13.0 [expr {$ySinkbG + 0.25}]
+vias $sinkbX $ySinkbG 2 4 0.4 0.4
+rect m4 [expr {$sinkbX - 0.3}] $ySinkbG [expr {$sinkbX + 0.3}] [expr {$y6 - 19.0}]
+rect m2 [expr {$r8X - 0.3}] [expr {$yIbn - 0.5}] -13.0 [expr {$yIbn + 0.5}]
+device ${rhi}_0p35 R8 $r8X [expr {$yIbn + 26.0}] 0 l 50 guard 0
+vias $r8X $yIbn 1 2 0.26 0.8
+vias $r8X [expr {$yIbn + 52.0}] 1 4 0.26 0.8
+rect m4 [expr {$r8X - 0.3}] [expr {$yIbn + 51.7}] $sinkbX [expr {$yIbn + 52.3}]
+
+# IBP_TIA to the left edge
+set yBar [expr {$y5 - 2.69}]
+vias -4.8 $yBar 1 2 0.26 0.26
+rect m2 $leftEdge [expr {$yBar - 0.165}] -4.6 [expr {$yBar + 0.165}]
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+pin IN       m2 $leftEdge [expr {$y2 - 0.3}] [expr {$leftEdge + 0.5}] [expr {$y2 + 0.3}]
+pin OUTP     m3 [expr {$outpX - 0.3}] [expr {$top - 0.5}] [expr {$outpX + 0.3}] $top
+pin OUTN     m3 [expr {$outnX - 0.3}] [expr {$top - 0.5}] [expr {$outnX + 0.3}] $top
+pin SINK_G   m2 $leftEdge [expr {$ySinkG - 0.25}] [expr {$leftEdge + 0.5}] [expr {$ySinkG + 0.25}]
+pin IBN_SINK m2 [expr {$r8X + 0.5}] [expr {$yIbn - 0.5}] [expr {$r8X + 1.0}] [expr {$yIbn + 0.5}]
+pin IBP_TIA  m2 $leftEdge [expr {$yBar - 0.165}] [expr {$leftEdge + 0.5}] [expr {$yBar + 0.165}]
+pin VDD      m3 [expr {$vddLeft - 0.5}] 5.0 [expr {$vddLeft + 0.5}] 6.0
+pin VSS      m3 [expr {$vssLeft - 0.5}] 5.0 [expr {$vssLeft + 0.5}] 6.0
+
+select top cell
+save tia
+writeall force tia {*}[cellname list children tia]
+quit -noprompt
