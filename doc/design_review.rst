@@ -285,7 +285,13 @@ RV2 held and is fixed. In `make crossings` the headroom bench reads at least
 70.6 mV at ff, 1.62 V, 80 C with high passives, where it read 5.4 mV before.
 No corner or crossing stays below the plan's 50 mV.
 
-DR8 held and is fixed by the rows named in the table. {DR8}
+DR8 held and is fixed by the rows named in the table. In the sign-off run of
+.ci/run on a clean clone of commit 5022daa (extracted TIA), the offset row
+reads at most 1.23 uA at fast_hot (sample 16, 10 uA mean), against 2.18 uA
+on the first cut, and supply_rejection_fast_hot reads 0.106 uA. The fourth
+stage raised the chain's transimpedance at fast_hot from 13.5 to
+29.1 kohm, which divides the offsets left outside the loop (the driver's
+and the loop's own) by more.
 
 DR11 is met by the drawn TIA, whose LVS matches with R1 and R2 at 5.73 um
 and R3, R4 and their two dummy strips at 1.41 um.

@@ -22,17 +22,45 @@ The input is balanced. The INB sink runs at a fixed 100 uA and the dark-current 
 
 ## 1 Results
 
-Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit TBD_COMMIT. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
+Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5022daa. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
 
-TBD_TABLE_SPEC
+| Row | Limit | Typical | Worst | Worst at |
+|---|---|---|---|---|
+| Bit errors, PRBS7 at 20 uA p-p | 0 | 0 | 0 | every corner |
+| Transimpedance (ohm), extracted TIA | >= 1300 | 1720 | 1456 | fast_hot, 200 uA |
+| Chain -3 dB bandwidth (MHz) | >= 600 | 1045 | 896 | slow, 200 uA |
+| Eye opening at 1 Gb/s (mV) | >= 300 | 515 | 450 | fast_hot, 200 uA |
+| Deterministic jitter (UI p-p) | <= 0.2 | 0.022 | 0.047 | cold, 200 uA |
+| Input noise to 1 GHz (uA rms) | <= 0.7 | 0.31 | 0.34 | fast_hot, 200 uA |
+| Supply ripple, equivalent input (uA peak, worst of 20 mismatch samples) | <= 0.5 | 0.056 | 0.135 | cold, 200 uA |
+| Supply power (mW) | <= 95 | 42.9 | | typical only |
+| Headroom, least Vds - Vdsat la1 to drv (mV) | >= 0 | | 70.3 | cold only |
+| TIA phase margin (deg) | >= 45 | 67.1 | 64.2 | cold, 10 uA |
+| Dark-current loop phase margin (deg) | >= 60 | 78.8 | 78.6 | fast, 200 uA |
+| Offset loop phase margin (deg) | >= 60 | 92.6 | 92.0 | fast, 200 uA |
+| Power-up to both loops settled (us) | <= 10 | 3.1 | 4.1 | slow, 200 uA |
+| Model chain bandwidth against the transistors' (%) | <= 10 | | | not built |
+| Eye at 1.25 Gb/s, stretch (mV) | >= 300 | 509 | 452 | fast_hot, 200 uA |
+| Jitter at 200 uA p-p on 200 uA, stretch (UI p-p) | <= 0.25 | 0.046 | 0.124 | cold |
 
 The project adds rows of its own for a mismatched chain, which must pass data without trim, and for the fast_hot corner, which the locked supply rejection row does not list. They are listed in the following table, from the same run.
 
-TBD_TABLE_OWN
+| Row | Limit | Worst | Worst at |
+|---|---|---|---|
+| Settled output offset referred to the input, 20 mismatch samples at every corner and fast_hot (uA) | <= 2 | 1.23 | fast_hot, 10 uA |
+| Supply ripple, equivalent input, 20 mismatch samples at fast_hot (uA peak) | <= 0.5 | 0.106 | fast_hot, 200 uA |
+| Eye opening, 20 mismatch samples at the typical corner and fast_hot (mV) | >= 300 | 437 | fast_hot, 10 uA |
+| Bit errors, 20 mismatch samples at the typical corner and fast_hot | 0 | 0 | both corners |
 
 The drawn TIA is signed off alone by `signoff run signoff/tia.toml`, whose results from the same CI run are listed in the following table.
 
-TBD_TABLE_TIA
+| Check | Limit | Result |
+|---|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | no error | no error |
+| LVS against the schematic | match | match, 23 devices |
+| Transimpedance of the extracted TIA, worst corner (ohm) | >= 1300 | 1457 (fast, 200 uA), 1720 at tt |
+| Planted layout fault (R4 landed on OUTN) | caught | caught by lvs |
+| Cell area (um2) | | 7429 (63.9 x 116.2 um) |
 
 signoff/tia.toml lists the TIA alone. Listed with no layout, dcc, la_stage, osc, drv and bias would hold its row as met on the schematic until every block is drawn, so the bench takes them from its own include of the top netlist as the TIA's load and bias (doc/notes/tia-signoff-undrawn-blocks.md). The extracted inputs carry 32.0 fF (IN) and 35.6 fF (INB) of wiring, and the outputs 37.1 fF (OUTP) and 38.2 fF (OUTN), 7 to 8 fF over the plan's 30 fF (doc/notes/tia-layout.md, from `signoff extract signoff/tia.toml tia`). The top cell keeps its 10 fF estimates on tia_p and tia_n for the route from the TIA's edge to la1, which no layout carries yet.
 
@@ -74,6 +102,18 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, gnuplot, Tcl 8.6 (tcl
 
 The table below gives the wall time of one `signoff sim signoff/krait_rx.toml BENCH --corner tt --samples 0 --at imean=10u -j 1` (headroom at the cold corner, eye with -j 3 for its 1, 1.25 Gb/s and overload runs side by side), on an otherwise idle machine, with its run count in a whole sign-off run. Each call includes about 3 s of extraction of the drawn TIA. An eye run takes about 40 s on the extracted TIA against 25 s on its schematic, because the extracted netlist holds every finger as its own device.
 
-TBD_TABLE_TIMES
+| Bench | One call | Runs in sign-off |
+|---|---|---|
+| tia_ac | 4.7 s | 10 |
+| chain_ac | 4.8 s | 10 |
+| eye | 45 s | 25, plus 80 mismatch runs at the typical corner and fast_hot |
+| noise | 4.8 s | 10 |
+| psr | 5.0 s | 200 |
+| headroom | 7.6 s | 1 |
+| tia_loop | 5.7 s | 10 |
+| dcc_loop | 5.4 s | 10 |
+| osc_loop | 4.8 s | 10 |
+| startup | 18 s | 10, plus 10 for the planted fault |
+| signoff/tia.toml, whole run | 16 s | 1 |
 
-The whole CI run of `.ci/run` on a clean clone took TBD_CI_TIME on 8 cores, against a budget of 100 core-minutes. `make crossings` took 15 minutes on 4 cores (54 core-minutes), and the mismatch eye run at cold_rclow 9 minutes on 3 cores.
+The whole CI run of `.ci/run` on a clean clone took 11 minutes 43 seconds on 8 cores and 85 core-minutes, against a budget of 100 core-minutes. The 80 mismatch eye runs take about a third of it. `make crossings` took 15 minutes on 4 cores (54 core-minutes), and the mismatch eye run at cold_rclow 9 minutes on 3 cores.
