@@ -62,7 +62,7 @@ The drawn TIA is signed off alone by `signoff run signoff/tia.toml`, whose resul
 | Planted layout fault (R4 landed on OUTN) | caught | caught by lvs |
 | Cell area (um2) | | 7429 (63.9 x 116.2 um) |
 
-signoff/tia.toml lists the TIA alone. Listed with no layout, dcc, la_stage, osc, drv and bias would hold its row as met on the schematic until every block is drawn, so the bench takes them from its own include of the top netlist as the TIA's load and bias (doc/notes/tia-signoff-undrawn-blocks.md). The extracted inputs carry 32.0 fF (IN) and 35.6 fF (INB) of wiring, and the outputs 37.1 fF (OUTP) and 38.2 fF (OUTN), 7 to 8 fF over the plan's 30 fF (doc/notes/tia-layout.md, from `signoff extract signoff/tia.toml tia`). The top cell keeps its 10 fF estimates on tia_p and tia_n for the route from the TIA's edge to la1, which no layout carries yet.
+signoff/tia.toml lists the TIA alone. Listed with no layout, dcc, la_stage, osc, drv and bias would hold its row as met on the schematic until every block is drawn, so the bench takes them from its own include of the top netlist as the TIA's load and bias (design note "TIA configuration with undrawn blocks"). The extracted inputs carry 32.0 fF (IN) and 35.6 fF (INB) of wiring, and the outputs 37.1 fF (OUTP) and 38.2 fF (OUTN), 7 to 8 fF over the plan's 30 fF (design note "TIA layout", section 3, from `signoff extract signoff/tia.toml tia`). The top cell keeps its 10 fF estimates on tia_p and tia_n for the route from the TIA's edge to la1, which no layout carries yet.
 
 Each block's benches were also run at the crossings of the specification's ranges, outside CI, by `make crossings`, which writes doc/crossings.md (extracted TIA). Every row is met at all 13 corners and crossings there. The least eye is 422.3 mV, at ss, 1.62 V, -20 C with low passives, where the eye bench with 20 fixed-seed mismatch samples, run once outside CI, gives 406.5 mV in its worst sample and no bit error. The least headroom is 67.2 mV, at the slow corner.
 
