@@ -151,6 +151,11 @@ written. The table below records what each one does.
 3 Resolution of the second check
 ================================
 
+The figures of this section come from the first cut (three limiting stages
+with lvt pairs and a 1.01 kohm output resistor), in the sign-off run of
+.ci/run that landed it, on the schematic of every block. Section 4 gives the
+chain as it now stands.
+
 SR1 held for the plan and is fixed. A 1.01 kohm res_high_po joins each
 limiting stage's two outputs and carries the off side's bleed current, so the
 off side stops about 0.2 V below VDD at the cold corner. The stage gain stays
@@ -165,8 +170,9 @@ typical corner and a correction range of about +/-30 mV at la1's input
 (block bench, schematic). Three rows of the project's own configuration cover
 the case. The offset row holds the settled output offset, referred to the
 input through the chain's 50 MHz transimpedance, to 2 uA in every one of 20
-mismatch samples at every corner. The eye_mismatch and function_mismatch
-rows run the eye bench on 20 mismatch samples at the typical corner. In the
+mismatch samples at every corner, fast_hot included since DR8. The
+eye_mismatch and function_mismatch rows run the eye bench on 20 mismatch
+samples at the typical corner, and at fast_hot since RV1. In the first cut's
 sign-off run of .ci/run (schematic) the worst offset is 1.29 uA, the worst
 eye 467 mV, and no sample has a bit error.
 
