@@ -24,6 +24,11 @@ else
   echo "chain_ac: no -3 dB point found above 50 MHz"
 end
 
+* response curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata chain_response.txt chain
+
 * stage gains at 50 MHz, since the offset loop leaves the limiters no DC gain
 let tia   = abs(v(xdut.tia_p) - v(xdut.tia_n))
 let la1   = abs(v(xdut.la1_p) - v(xdut.la1_n))

@@ -21,5 +21,11 @@ ac lin 1 50meg 50meg
 let zt = abs(v(outp) - v(outn))
 let inoise = noise2.vnoise / zt * 1e6
 echo "in_rms_ua = $&inoise"
+
+* density curves for the datasheet, in V and A per root hertz
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -29,6 +29,11 @@ let equivalent = ac1.ripple_out / signal
 let peak = vecmax(equivalent) * 1e6
 echo "in_peak_ua = $&peak"
 
+* rejection curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psr_response.txt equivalent
+
 * settled output offset, referred to the input at 50 MHz
 let offset = abs(op1.offset_out) / zt50 * 1e6
 echo "offset_ua = $&offset"

@@ -224,8 +224,8 @@ The table below lists the findings of the third and fourth checks.
      - medium
      - The datasheet states both loops' corners and the data that they
        suit. A slower tracking corner after a fast acquisition is later work.
-     - the datasheet and a long model eye, both built with the model
-       (pending: datasheet, model)
+     - section 7 of the datasheet, and the long model eyes of PRBS7 and
+       2^15-1 (`make model-eye`, doc/model_eye.md)
    * - RV4
      - This document's opening implied that people did the review.
      - low
@@ -252,8 +252,8 @@ The table below lists the findings of the third and fourth checks.
      - medium
      - A real zero in each stage's section and a complex pole pair for the
        TIA, each stage fitted with its own load.
-     - model_agreement row and a test of the fit, both built with the model
-       (pending: model)
+     - model_agreement row at every corner in CI, and
+       tests/unit/model_fit.test
    * - DR10
      - Raising the tails alone gives no gain, and a fourth stage after la3
        sits outside the offset loop and worsens the offset.
@@ -367,3 +367,141 @@ The table below lists the faults that the benches and checks found in the first 
        blocks from its include of the top netlist as the TIA's load and
        bias.
      - transimpedance row of signoff/tia.toml in CI
+
+6 Model findings
+================
+
+The real-number model (model/), its fit (scripts/model_fit.tcl) and its
+bench (scripts/model_bench.tcl) were built against DR9. Each block's own AC
+response from benches/model_blocks.sp is fitted, and the product of the
+block responses was first checked against the chain_ac deck at tt (1045.6
+against 1044.5 MHz, scratch run). The faults that building the model met are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - la1's response carries the offset loop's high-pass at 0.3 to
+       1 MHz. Left in, it moved a synthetic stage's fitted zero by about
+       5% from a 20 MHz band edge.
+     - medium
+     - The loop's corner is measured first from the same response, and its
+       first-order high-pass is divided out before the fit, as the model
+       adds it back as the loop.
+     - fit-stage-under-loop and fit-loop-left-in in
+       tests/unit/model_fit.test
+   * - M2
+     - The driver's response is two real poles near 6 and 60 GHz with a
+       right-half-plane zero from its pairs' gate-drain capacitance. A
+       section with a left-half-plane zero fits it only with an unstable
+       pole pair.
+     - low
+     - A fitted zero in the right half plane, or poles that are not a
+       stable pair, are dropped and the section is fitted again without a
+       zero. The driver's zero is 0 (none) at every corner.
+     - fit-real-poles in tests/unit/model_fit.test, model_agreement row
+   * - M3
+     - Under the planted pair-length fault the limiting stages never fall
+       3 dB below 20 GHz, because their gate-drain capacitance feeds the
+       input through, and the fit stopped with no band edge.
+     - low
+     - The band ends at the block's own -3 dB point or at 10 GHz, whichever
+       comes first.
+     - fit-band-rising in tests/unit/model_fit.test, the fault run below
+   * - M4
+     - A sine sweep started from zero leaves the loops' integrators a slowly
+       decaying offset, which put 3e-4 of error into the 50 MHz reference.
+     - low
+     - The drive starts at its peak, as a cosine.
+     - the closed-form sweeps of tests/unit/model.test (within 0.002%)
+   * - M5
+     - A sweep that starts at 333 MHz would interpolate a chain slower than
+       that across the whole gap from 50 MHz, as under the pair-length
+       fault.
+     - low
+     - A coarse sweep in 5% steps from 100 MHz to 3.3 GHz finds the
+       bracket, and a fine one in 0.25% steps measures the point.
+     - the fault run below
+   * - M6
+     - la1's DC sweep opened la2's break but swept la2's input with it. The
+       offset loop then injected at la1's outputs against the sweep, and
+       la1's swing read 249 to 367 mV against its own limit of 456 to
+       530 mV.
+     - medium
+     - For la1's sweep la2's drive is set to the operating point alone (its
+       sweep gain altered to 0).
+     - la1_swing_v of the model bench at every corner
+   * - M7
+     - The block deck switched its breaks with alterparam and reset. Under
+       the sign-off tool's ngspice settings (HSPICE compatibility) each reset
+       parses the netlist again, and the deck took 78 s against 9 s without
+       them.
+     - low
+     - The breaks are switched with alter on the resistors and sources, and
+       the DC sweeps step 40 mV. One call of the model bench at tt now takes
+       51 s.
+     - the model bench's run time in CI
+
+DR9 held and is fixed as planned. Every stage's fitted section has its own
+real zero (1.10 to 3.11 GHz over the corners), the TIA's pole pair has q 0.84
+to 1.00, and each stage is fitted with its own load. The driver needs no zero
+(M2).
+
+RV3 held. The model bench reads the dark-current loop's corner at 0.36 to
+0.57 MHz and the offset loop's at 0.29 to 0.96 MHz over the five corners at a
+100 uA mean. In `make model-eye` (doc/model_eye.md, parameters of the model
+bench at tt) 32767 bits of a PRBS of 2^15-1 swing the offset loop's
+correction over 11.8 mV against 2.0 mV for PRBS7, and close the eye from
+488.1 to 474.5 mV, with no bit error. Section 7 of the datasheet states both
+corners and the data that they suit.
+
+With these, the model bench reads a bandwidth error of +1.01% at tt, +0.40%
+at slow, +0.78% at cold, +1.39% at fast and -0.80% at fast_hot (`signoff sim
+signoff/krait_rx.toml model --corner tt,slow,cold,fast,fast_hot --samples
+0`, extracted TIA), against the 10% of the model agreement row, and at most
+1.65% at the crossings (`make crossings`, doc/crossings.md).
+
+The second planted circuit fault, tests/faults/la_pair_length_slip.patch,
+draws both devices of the la_stage input pair at L = 1.5 um in place of
+0.15 um. The bandwidth row catches it at every corner, where chain_ac reads
+280 to 350 MHz against 896 to 1223 MHz on the clean design (signoff sim of
+chain_ac at the five corners on a patched copy, extracted TIA). The model
+bench on the same patched copy at tt (`signoff sim signoff/krait_rx.toml
+model --corner tt --samples 0`) moves as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model figure at tt
+     - Clean
+     - Fault
+     - Change
+   * - bw_model_mhz
+     - 1056.6
+     - 280.5
+     - -73.5%
+   * - bw_transistor_mhz
+     - 1046.0
+     - 298.6
+     - -71.5%
+   * - bw_error_pct
+     - 1.01
+     - 6.04
+     -
+   * - la2_gain
+     - 2.26
+     - 1.60
+     - -29.3%
+   * - la2_f0_hz (GHz)
+     - 1.50
+     - 0.74
+     - -50.3%
+

@@ -202,8 +202,21 @@ proc eyeplot::is_png {path} {
 
 # gnuplot writes the PNG beside the output under a scratch name, and only a
 # complete PNG is renamed onto the output, so a failed run leaves none.
-proc eyeplot::plot {folder out caption} {
+proc eyeplot::run_gnuplot {script_path partial out} {
     variable gnuplot
+    if {[catch {exec {*}$gnuplot $script_path 2>@1} output]} {
+        error "gnuplot failed: [string trim $output]"
+    }
+    if {[string trim $output] ne ""} {
+        error "gnuplot complained: [string trim $output]"
+    }
+    if {![is_png $partial]} {
+        error "gnuplot wrote no PNG"
+    }
+    file rename -force $partial $out
+}
+
+proc eyeplot::plot {folder out caption} {
     set eye [fold $folder]
 
     set out [file normalize $out]
@@ -220,16 +233,7 @@ proc eyeplot::plot {folder out caption} {
         puts $channel [script $eye $data $partial $caption]
         close $channel
 
-        if {[catch {exec {*}$gnuplot $script_path 2>@1} output]} {
-            error "gnuplot failed: [string trim $output]"
-        }
-        if {[string trim $output] ne ""} {
-            error "gnuplot complained: [string trim $output]"
-        }
-        if {![is_png $partial]} {
-            error "gnuplot wrote no PNG"
-        }
-        file rename -force $partial $out
+        run_gnuplot $script_path $partial $out
     } finally {
         file delete -force $partial $data $script_path
     }

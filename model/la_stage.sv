@@ -1,0 +1,32 @@
+// -----------------------------------------------------------------------------
+// la_stage.sv   Limiting stage, gain section into a tanh limit
+// -----------------------------------------------------------------------------
+`timescale 1ps/1fs
+
+// out = SWING_V tanh(linear / SWING_V), linear = GAIN H(s) in
+module la_stage #(
+    parameter real GAIN    = 1.0,
+    parameter real FZ_HZ   = 0.0,
+    parameter real F0_HZ   = 1.0e9,
+    parameter real Q       = 0.707,
+    parameter real SWING_V = 0.3,
+    parameter real STEP_S  = 1.0e-12
+) (
+    input  logic clock,
+    input  real  in,
+    output real  out
+);
+    real linear;
+
+    initial
+        if (SWING_V <= 0.0)
+            $fatal(1, "%m: SWING_V (%g) must be positive", SWING_V);
+
+    second_order #(
+        .GAIN(GAIN), .FZ_HZ(FZ_HZ), .F0_HZ(F0_HZ), .Q(Q), .STEP_S(STEP_S)
+    ) response (
+        .clock(clock), .in(in), .out(linear)
+    );
+
+    assign out = SWING_V * $tanh(linear / SWING_V);
+endmodule

@@ -1,0 +1,184 @@
+# -----------------------------------------------------------------------------
+# model_fit.test   Section fits against responses with known answers
+# -----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import -force ::tcltest::test ::tcltest::makeFile ::tcltest::removeFile
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set cases [file join $root tests cases model_fit]
+source [file join $root scripts model_fit.tcl]
+
+# -----------------------------------------------------------------------------
+# Synthetic responses
+# -----------------------------------------------------------------------------
+
+# Points of a section, 40 a decade from 10 kHz to 20 GHz as the block deck
+# sweeps, each times a first-order high-pass at CORNER when one is given.
+proc synthetic {parameters {corner 0}} {
+    set freqs {}
+    set real {}
+    set imag {}
+    for {set index 0} {$index <= 252} {incr index} {
+        set freq [expr {1e4 * 10 ** ($index / 40.0)}]
+        lassign [modelfit::section $parameters $freq] re im
+        if {$corner > 0} {
+            # s/wc / (1 + s/wc) = (x^2 + j x) / (1 + x^2)
+            set x [expr {$freq / $corner}]
+            set hp_re [expr {$x * $x / (1 + $x * $x)}]
+            set hp_im [expr {$x / (1 + $x * $x)}]
+            lassign [list [expr {$re * $hp_re - $im * $hp_im}] [expr {$re * $hp_im + $im * $hp_re}]] re im
+        }
+        lappend freqs $freq
+        lappend real $re
+        lappend imag $im
+    }
+    return [list $freqs $real $imag]
+}
+
+proc fitted {parameters with_zero {corner 0}} {
+    modelfit::fit_section {*}[synthetic $parameters $corner] $with_zero $corner
+}
+
+# Largest relative error of gain, zero, pole frequency and q
+proc worst_error {fit known} {
+    set worst 0.0
+    foreach key {gain fz_hz f0_hz q} {
+        set want [dict get $known $key]
+        set got [dict get $fit $key]
+        if {$want == 0} {
+            set error [expr {abs($got) > 0 ? 1.0 : 0.0}]
+        } else {
+            set error [expr {abs($got / $want - 1)}]
+        }
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+set stage [dict create gain 2.3 fz_hz 1.3e9 f0_hz 1.45e9 q 0.62]
+set tia   [dict create gain 1720.0 fz_hz 0 f0_hz 8.5e8 q 0.95]
+
+# -----------------------------------------------------------------------------
+# Known sections
+# -----------------------------------------------------------------------------
+
+test fit-stage-recovered {a stage section with its zero comes back within 1%} -body {
+    expr {[worst_error [fitted $stage 1] $stage] < 0.01}
+} -result 1
+
+test fit-tia-recovered {the TIA's complex pole pair comes back within 1%} -body {
+    expr {[worst_error [fitted $tia 0] $tia] < 0.01}
+} -result 1
+
+test fit-stage-under-loop {a stage under the offset loop's high-pass at 0.6 MHz comes back within 1%} -body {
+    expr {[worst_error [fitted $stage 1 0.6e6] $stage] < 0.01}
+} -result 1
+
+test fit-loop-left-in {the same stage fitted with the high-pass left in is off by more than 1%} -body {
+    set fit [modelfit::fit_section {*}[synthetic $stage 0.6e6] 1]
+    expr {[worst_error $fit $stage] > 0.01}
+} -result 1
+
+foreach {key label} {f0_hz pole fz_hz zero gain gain} {
+    test fit-caught-$key "a factor of 2 in the $label is caught" -body {
+        set changed [dict replace $stage $key [expr {2 * [dict get $stage $key]}]]
+        set fit [fitted $changed 1]
+        list [expr {[worst_error $fit $stage] > 0.4}] \
+             [expr {abs([dict get $fit $key] / [dict get $changed $key] - 1) < 0.01}]
+    } -result {1 1}
+}
+
+test fit-real-poles {a pair of real poles (q below 0.5) is fitted too} -body {
+    set driver [dict create gain 1.67 fz_hz 0 f0_hz 1.9e10 q 0.28]
+    expr {[worst_error [fitted $driver 1] $driver] < 0.01}
+} -result 1
+
+test fit-band-rising {a block that never falls 3 dB is fitted up to 10 GHz} -body {
+    set rising [dict create gain 1.6 fz_hz 2.0e9 f0_hz 1.5e10 q 0.5]
+    set fit [fitted $rising 1]
+    list [expr {[worst_error $fit $rising] < 0.01}] [dict get $fit top_hz]
+} -result {1 10e9}
+
+test fit-band {the band ends at the block's own -3 dB point} -body {
+    set fit [fitted $stage 1]
+    lassign [synthetic $stage] freqs real imag
+    set mags [lmap re $real im $imag {modelfit::magnitude $re $im}]
+    set top [dict get $fit top_hz]
+    set ratio [expr {[modelfit::magnitude_at $freqs $mags $top]
+                     / [modelfit::magnitude_at $freqs $mags 50e6]}]
+    expr {abs($ratio - sqrt(0.5)) < 0.002}
+} -result 1
+
+# -----------------------------------------------------------------------------
+# Loop corners and swing
+# -----------------------------------------------------------------------------
+
+test loop-corner {a first-order high-pass corner comes back within 1%} -body {
+    set corner [modelfit::loop_corner {*}[synthetic $stage 4.7e5]]
+    expr {abs($corner / 4.7e5 - 1) < 0.01}
+} -result 1
+
+test loop-corner-none {a response with no high-pass has no corner} -body {
+    modelfit::loop_corner {*}[synthetic $stage]
+} -returnCodes error -match glob -result {*never falls to 0.707*}
+
+test swing-tanh {half the span of a limiting transfer} -setup {
+    set lines {}
+    for {set step -60} {$step <= 60} {incr step} {
+        set input [expr {$step / 100.0}]
+        lappend lines "$input [expr {0.57 * tanh(8.0 * $input / 0.57)}]"
+    }
+    set path [makeFile [join $lines \n] swing_tanh.txt]
+} -body {
+    format %.3f [modelfit::swing $path]
+} -cleanup {
+    removeFile swing_tanh.txt
+} -result 0.570
+
+test swing-short {a sweep that stops on the slope fails} -setup {
+    set lines {}
+    for {set step -10} {$step <= 10} {incr step} {
+        set input [expr {$step / 100.0}]
+        lappend lines "$input [expr {0.57 * tanh(2.3 * $input / 0.57)}]"
+    }
+    set path [makeFile [join $lines \n] swing_short.txt]
+} -body {
+    modelfit::swing $path
+} -cleanup {
+    removeFile swing_short.txt
+} -returnCodes error -match glob -result {*stops short of the limits*}
+
+# -----------------------------------------------------------------------------
+# Bad input files
+# -----------------------------------------------------------------------------
+
+test read-missing {a missing response file fails and names it} -body {
+    modelfit::read_response [file join $cases no_such_block.txt]
+} -returnCodes error -match glob -result {*no_such_block.txt does not exist}
+
+test read-empty {an empty response file fails} -body {
+    modelfit::read_response [file join $cases response_empty.txt]
+} -returnCodes error -match glob -result {*response_empty.txt is empty}
+
+test read-garbled {a field that is not a number fails with its line} -body {
+    modelfit::read_response [file join $cases response_garbled.txt]
+} -returnCodes error -match glob -result {*line 3: "abc" is not a number}
+
+test read-columns {a line of four fields fails with its line} -body {
+    modelfit::read_response [file join $cases response_four_columns.txt]
+} -returnCodes error -match glob -result {*line 3 holds 4 fields, not 3}
+
+test read-backwards {frequencies that do not increase fail} -body {
+    modelfit::read_response [file join $cases response_backwards.txt]
+} -returnCodes error -match glob -result {*: frequency 2*does not increase}
+
+test read-short {a file of too few points fails} -setup {
+    set path [makeFile " frequency h_re h_im\n1e7 1 0\n2e7 1 0\n" response_short.txt]
+} -body {
+    modelfit::read_response $path
+} -cleanup {
+    removeFile response_short.txt
+} -returnCodes error -match glob -result {*holds 2 points, fewer than 8}
+
+tcltest::cleanupTests
