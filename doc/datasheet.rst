@@ -196,12 +196,10 @@ the least stage gain of every crossing of the ranges.
 4 Electrical characteristics
 ============================
 
-The transistor figures in this section come from the sign-off run that
-`.ci/run` made on a clean clone of commit 5022daa. That run simulated the
-extracted TIA (Magic, capacitance only) and the schematic netlists of the
-other blocks, which are not drawn. The circuits are unchanged since. Later
-commits add the model, its bench and the curves' data files to the benches.
-The typical column is the worse of the two means (10 and 200 uA) at tt. The
+The figures in this section come from the sign-off run that `.ci/run` made
+on a clean clone of commit 5e89469. That run simulated the extracted TIA
+(Magic, capacitance only) and the schematic netlists of the other blocks,
+which are not drawn. The typical column is the worse of the two means (10 and 200 uA) at tt. The
 worst column is the worst over the five corners and both means, with the
 corner named.
 
@@ -381,8 +379,9 @@ the chain_ac deck on the transistors for the reference. Both bandwidths are
 taken at 1/sqrt(2) of the gain at 50 MHz, with a 100 uA mean.
 
 The fitted parameters at each corner are listed in the following table, from
-`signoff sim signoff/krait_rx.toml model --corner C --samples 0` (extracted
-TIA, other blocks schematic).
+`signoff sim signoff/krait_rx.toml model --corner tt,slow,cold,fast,fast_hot
+--samples 0` on commit 5e89469 (extracted TIA, other blocks schematic). The
+model bench of that commit's sign-off run gave the same bandwidth errors.
 
 .. list-table::
    :header-rows: 1
@@ -749,7 +748,7 @@ and OUTP and OUTN leave at the top toward la1.
    writes.
 
 The TIA's layout is signed off alone by `signoff run signoff/tia.toml`, whose
-results from the clean-clone CI run of commit 5022daa are listed in the
+results from the clean-clone CI run of commit 5e89469 are listed in the
 following table. The extracted wiring adds 32.0 fF on IN, 35.6 fF on INB,
 37.1 fF on OUTP and 38.2 fF on OUTN.
 
@@ -778,7 +777,8 @@ their schematics with estimated wire loads in the top cell.
 
 The project is signed off by `signoff run` on each configuration in
 signoff/, which `.ci/run` calls on every landing from a clean clone. Only a
-last line of SIGNOFF PASS is signed off. What was run and what was not is
+last line of SIGNOFF PASS is signed off, and both signoff/krait_rx.toml and
+signoff/tia.toml ended SIGNOFF PASS in the run on commit 5e89469. What was run and what was not is
 listed in the following table.
 
 .. list-table::

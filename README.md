@@ -22,7 +22,7 @@ The input is balanced. The INB sink runs at a fixed 100 uA and the dark-current 
 
 ## 1 Results
 
-Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5022daa, except the model's, which come from `signoff sim signoff/krait_rx.toml model --corner tt,slow,cold,fast,fast_hot --samples 0` on the commit that adds the model. The circuits are unchanged since 5022daa. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
+Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5e89469, unless another run is named. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The project adds rows of its own for a mismatched chain, which must pass data wi
 | Eye opening, 20 mismatch samples at the typical corner and fast_hot (mV) | >= 300 | 437 | fast_hot, 10 uA |
 | Bit errors, 20 mismatch samples at the typical corner and fast_hot | 0 | 0 | both corners |
 
-The drawn TIA is signed off alone by `signoff run signoff/tia.toml`, whose results from the same CI run are listed in the following table.
+`signoff run signoff/krait_rx.toml` ends SIGNOFF PASS in that run, with both planted circuit faults caught. The drawn TIA is signed off alone by `signoff run signoff/tia.toml`, which also ends SIGNOFF PASS, and whose results from the same CI run are listed in the following table.
 
 | Check | Limit | Result |
 |---|---|---|
@@ -64,9 +64,9 @@ The drawn TIA is signed off alone by `signoff run signoff/tia.toml`, whose resul
 
 signoff/tia.toml lists the TIA alone. Listed with no layout, dcc, la_stage, osc, drv and bias would hold its row as met on the schematic until every block is drawn, so the bench takes them from its own include of the top netlist as the TIA's load and bias (design note "TIA configuration with undrawn blocks"). The extracted inputs carry 32.0 fF (IN) and 35.6 fF (INB) of wiring, and the outputs 37.1 fF (OUTP) and 38.2 fF (OUTN), 7 to 8 fF over the plan's 30 fF (design note "TIA layout", section 3, from `signoff extract signoff/tia.toml tia`). The top cell keeps its 10 fF estimates on tia_p and tia_n for the route from the TIA's edge to la1, which no layout carries yet.
 
-Each block's benches were also run at the crossings of the specification's ranges, outside CI, by `make crossings`, which writes doc/crossings.md (extracted TIA). Every row is met at all 13 corners and crossings there, the model's agreement too (at most 1.65%, at ff, 1.98 V, -20 C with high passives). The model's runs there were made on the commit that adds the model, the other benches' on commit 5022daa, whose circuits are the same. The least eye is 422.3 mV, at ss, 1.62 V, -20 C with low passives, where the eye bench with 20 fixed-seed mismatch samples, run once outside CI, gives 406.5 mV in its worst sample and no bit error. The least headroom is 67.2 mV, at the slow corner.
+Each block's benches were also run at the crossings of the specification's ranges, outside CI, by `make crossings`, which writes doc/crossings.md (extracted TIA). Every row is met at all 13 corners and crossings there, the model's agreement too (at most 1.65%, at ff, 1.98 V, -20 C with high passives). The model's runs there were made on commit 5e89469, the other benches' on commit 5022daa, whose circuits are the same. The least eye is 422.3 mV, at ss, 1.62 V, -20 C with low passives, where the eye bench with 20 fixed-seed mismatch samples, run once outside CI, gives 406.5 mV in its worst sample and no bit error. The least headroom is 67.2 mV, at the slow corner.
 
-The chain's real-number model (model/, SystemVerilog in Icarus) takes every parameter at the corner of its run from each block's own AC and DC runs, and its sine sweep gives the chain's -3 dB point. Its figures are listed in the following table, from the same model runs (the transistors' column is the bench's own run of the chain_ac deck at a 100 uA mean).
+The chain's real-number model (model/, SystemVerilog in Icarus) takes every parameter at the corner of its run from each block's own AC and DC runs, and its sine sweep gives the chain's -3 dB point. Its figures are listed in the following table, from the model bench of the same sign-off run (the transistors' column is the bench's own run of the chain_ac deck at a 100 uA mean).
 
 | Corner | Model (MHz) | Transistors (MHz) | Error (%) |
 |---|---|---|---|
@@ -76,7 +76,7 @@ The chain's real-number model (model/, SystemVerilog in Icarus) takes every para
 | fast | 1238.9 | 1221.9 | +1.39 |
 | fast_hot | 1022.5 | 1030.7 | -0.80 |
 
-Two circuit slips are planted by signoff in copies of the project, and each must fail its row: the dark-current transconductor's inputs swapped (startup row), and the la_stage input pair drawn at L = 1.5 um in place of 0.15 um (bandwidth row, 280 to 350 MHz at the five corners). Under the second, the model bench at tt reads 280.5 MHz against 1056.6 MHz on the clean design (design review, section 6).
+Two circuit slips are planted by signoff in copies of the project, and each must fail its row: the dark-current transconductor's inputs swapped (startup row), and the la_stage input pair drawn at L = 1.5 um in place of 0.15 um (bandwidth row, 280 to 350 MHz at the five corners). Both are caught in the same sign-off run. Under the second, the model bench at tt reads 280.5 MHz against 1056.6 MHz on the clean design (`signoff sim` on a patched copy, design review, section 6).
 
 The long eyes run on the model by `make model-eye` (doc/model_eye.md, parameters of the model bench at tt) read 488.1 mV for 32767 bits of PRBS7 and 474.5 mV for 32767 bits of a PRBS of 2^15-1 at 1 Gb/s, with no bit error. The model's eye falls to 300 mV at 2.94 Gb/s.
 
@@ -136,4 +136,4 @@ The table below gives the wall time of one `signoff sim signoff/krait_rx.toml BE
 | model | 51 s | 5 |
 | signoff/tia.toml, whole run | 16 s | 1 |
 
-The whole CI run of `.ci/run` on a clean clone took 11 minutes 43 seconds on 8 cores and 85 core-minutes, against a budget of 100 core-minutes. The 80 mismatch eye runs take about a third of it. `make crossings` took 15 minutes on 4 cores (54 core-minutes), and the mismatch eye run at cold_rclow 9 minutes on 3 cores.
+The whole CI run of `.ci/run` on a clean clone of commit 5e89469 took 10 minutes 53 seconds on 8 cores and 77 core-minutes, against a budget of 100 core-minutes. The 80 mismatch eye runs take about a third of it. `make crossings` took 15 minutes on 4 cores (54 core-minutes) without the model bench, whose 13 runs there took 2 minutes 51 seconds on 4 cores, and the mismatch eye run at cold_rclow 9 minutes on 3 cores. `make model-eye` took 20 minutes on one core.
