@@ -134,19 +134,19 @@ T {wire estimate} 2270 565 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2360 560 0 0 {name=Cw10 m=1 value=30f}
 C {lab_pin.sym} 2360 530 0 1 {name=l87 lab=OUTP}
 C {lab_pin.sym} 2360 590 0 1 {name=l88 lab=VSS}
-T {wire estimate} 2390 565 0 0 0.2 0.2 {}
+T {wire estimate, route to the output pads} 2390 565 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2480 560 0 0 {name=Cw11 m=1 value=30f}
 C {lab_pin.sym} 2480 530 0 1 {name=l89 lab=OUTN}
 C {lab_pin.sym} 2480 590 0 1 {name=l90 lab=VSS}
-T {wire estimate} 2510 565 0 0 0.2 0.2 {}
+T {wire estimate, route to the output pads} 2510 565 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 560 0 0 {name=Cw12 m=1 value=20f}
 C {lab_pin.sym} 2600 530 0 1 {name=l107 lab=la4_p}
 C {lab_pin.sym} 2600 590 0 1 {name=l108 lab=VSS}
-T {wire estimate} 2630 565 0 0 0.2 0.2 {}
+T {wire estimate, longer route to the driver pair} 2630 565 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2720 560 0 0 {name=Cw13 m=1 value=20f}
 C {lab_pin.sym} 2720 530 0 1 {name=l109 lab=la4_n}
 C {lab_pin.sym} 2720 590 0 1 {name=l110 lab=VSS}
-T {wire estimate} 2750 565 0 0 0.2 0.2 {}
+T {wire estimate, longer route to the driver pair} 2750 565 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p91 lab=IN}
 C {ipin.sym} -400 40 0 0 {name=p92 lab=IBIAS}
 C {opin.sym} -400 80 0 0 {name=p93 lab=OUTP}

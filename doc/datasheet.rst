@@ -12,7 +12,8 @@ krait-rx, 1 Gb/s differential optical receiver front end
 krait-rx turns the photocurrent of a 400 fF photodiode into a CML signal on
 a 100 ohm differential line at 1 Gb/s. It is built in SKY130 from 1.8 V MOS
 devices, resistors and MIM capacitors of the kit only, runs from 1.62 to
-1.98 V and from -20 to 80 C, and opens an eye of about 500 mV at 20 uA p-p.
+1.98 V and from -20 to 80 C, and opens an eye of 515 mV at 20 uA p-p at the
+typical corner (section 4, extracted TIA).
 
 The photodiode drives IN of a fully differential shunt-feedback TIA. The
 other TIA input, INB, carries a matched 400 fF MIM capacitor and a matched
@@ -827,7 +828,9 @@ Optical Receiver"): a fully differential shunt-feedback TIA for a 400 fF
 photodiode, a four-stage limiting amplifier with active inductive peaking
 and offset compensation, and a back-terminated line driver, with the same
 20 uA p-p sensitivity. The changes and their reasons are listed in the
-following table.
+following table. The GBT figures are the reference's, and krait-rx's come
+from the runs of sections 4 and 5 at tt (the CI run of commit 5e89469 on the
+extracted TIA, and the model bench's fit for the TIA's 856 MHz pole pair).
 
 .. list-table::
    :header-rows: 1

@@ -375,7 +375,7 @@ The real-number model (model/), its fit (scripts/model_fit.tcl) and its
 bench (scripts/model_bench.tcl) were built against DR9. Each block's own AC
 response from benches/model_blocks.sp is fitted, and the product of the
 block responses was first checked against the chain_ac deck at tt (1045.6
-against 1044.5 MHz, scratch run). The faults that building the model met are
+against 1044.5 MHz, scratch run of the block deck on the extracted TIA). The faults that building the model met are
 listed in the following table.
 
 .. list-table::
@@ -448,6 +448,13 @@ listed in the following table.
        the DC sweeps step 40 mV. One call of the model bench at tt now takes
        51 s.
      - the model bench's run time in CI
+
+The figures of M2 and M6 come from the model bench at the five corners on
+the extracted TIA (`signoff sim signoff/krait_rx.toml model`), M3's from the
+same bench on the patched copy, M7's from that bench's block deck at tt with
+and without the tool's .spiceinit, and M1's and M4's from the model alone
+(a synthetic stage in tests/unit/model_fit.test, and the sweep testbench on
+the typical parameter set of tests/cases/model).
 
 DR9 held and is fixed as planned. Every stage's fitted section has its own
 real zero (1.10 to 3.11 GHz over the corners), the TIA's pole pair has q 0.84
