@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # Makefile   Netlists, unit tests and sign-off of krait-rx
 # ---------------------------------------------------------------------------
-CELLS    := tia dcc la_stage osc drv bias krait_rx
+CELLS    := tia dcc la_stage osc drv bias logic_io krait_rx
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
@@ -16,7 +16,9 @@ all: eye
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-netlist: $(SPICE) build/stim/prbs7.inc
+STIMULI  := prbs7 los step_up step_down track15_worst track15_seed
+
+netlist: $(SPICE) $(STIMULI:%=build/stim/%.inc)
 
 # xschem's exit code is no error flag: the complete top netlist came out with
 # code 10. The netlist itself is checked instead.
@@ -33,6 +35,41 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 build/stim/prbs7.inc: scripts/prbs7.tcl
 	@mkdir -p build/stim
 	$(TCLSH) scripts/prbs7.tcl -out $@
+
+# ---------------------------------------------------------------------------
+# Stimuli of the loss-of-signal and tracking benches
+# ---------------------------------------------------------------------------
+# TRACK_WORST_BIT is the first bit of the 600-bit window of 2^15-1 that the
+# model's tracking run finds worst at tt. Each window stream starts 1600
+# bits ahead of its window.
+TRACK_WORST_BIT ?= 0
+PATTERN         := $(TCLSH) scripts/pattern.tcl
+SOURCE_DEFAULTS  = rate=1e9 edge=100p
+
+build/stim/los.inc: scripts/pattern.tcl scripts/prbs7.tcl
+	@mkdir -p build/stim
+	$(PATTERN) -out $@ -name los_source -bits 1000 -segments "0 imean ipp 500 imean ipp_after" \
+	  -parameters "imean=100u ipp=16u ipp_after=4u $(SOURCE_DEFAULTS)"
+
+build/stim/step_up.inc: scripts/pattern.tcl scripts/prbs7.tcl
+	@mkdir -p build/stim
+	$(PATTERN) -out $@ -name step_up_source -bits 3500 -segments "0 0 0 100 imean ipp" \
+	  -parameters "imean=200u ipp=20u $(SOURCE_DEFAULTS)"
+
+build/stim/step_down.inc: scripts/pattern.tcl scripts/prbs7.tcl
+	@mkdir -p build/stim
+	$(PATTERN) -out $@ -name step_down_source -bits 2800 -segments "0 imean ipp 2000 0 0" \
+	  -parameters "imean=200u ipp=20u $(SOURCE_DEFAULTS)"
+
+build/stim/track15_worst.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
+	@mkdir -p build/stim
+	$(PATTERN) -out $@ -name track15_worst_source -order 15 -offset $$(( $(TRACK_WORST_BIT) - 1600 )) \
+	  -bits 2206 -segments "0 imean ipp" -parameters "imean=100u ipp=20u $(SOURCE_DEFAULTS)"
+
+build/stim/track15_seed.inc: scripts/pattern.tcl scripts/prbs7.tcl
+	@mkdir -p build/stim
+	$(PATTERN) -out $@ -name track15_seed_source -order 15 -offset -1600 \
+	  -bits 2206 -segments "0 imean ipp" -parameters "imean=100u ipp=20u $(SOURCE_DEFAULTS)"
 
 # ---------------------------------------------------------------------------
 # Layout

@@ -19,7 +19,7 @@ xphoto pd_k IN  prbs7_source imean={imean} ipp={ipp} rate={rate} edge=100p
 .save v(outp) v(outn) i(vdd)
 
 .control
-tran 2p $&stop 0 5p
+tran 2p $&stop 0 20p
 
 * waveform for the eye script
 set wr_singlescale

@@ -75,6 +75,7 @@ C {lab_pin.sym} 1920.0 -20.0 0 0 {name=l48 lab=la4_n}
 C {lab_pin.sym} 2080.0 -40.0 0 1 {name=l49 lab=OUTP}
 C {lab_pin.sym} 2080.0 -20.0 0 1 {name=l50 lab=OUTN}
 C {lab_pin.sym} 1920.0 0.0 0 0 {name=l51 lab=ibn_drv}
+C {lab_pin.sym} 1920.0 20.0 0 0 {name=l111 lab=sq}
 C {lab_pin.sym} 1980.0 -80.0 0 0 {name=l52 lab=VDD}
 C {lab_pin.sym} 1980.0 80.0 0 0 {name=l53 lab=VSS}
 C {bias.sym} 400 800 0 0 {name=xbias}
@@ -153,3 +154,23 @@ C {opin.sym} -400 80 0 0 {name=p93 lab=OUTP}
 C {opin.sym} -400 120 0 0 {name=p94 lab=OUTN}
 C {iopin.sym} -400 160 0 0 {name=p95 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p96 lab=VSS}
+C {logic_io.sym} 1200 800 0 0 {name=xlogic}
+C {lab_pin.sym} 1120 740 0 0 {name=l112 lab=CLK}
+C {lab_pin.sym} 1120 760 0 0 {name=l113 lab=RST_N}
+C {lab_pin.sym} 1120 780 0 0 {name=l114 lab=SQ_EN}
+C {lab_pin.sym} 1120 800 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 1120 820 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 1280 740 0 1 {name=l117 lab=LOS}
+C {lab_pin.sym} 1280 760 0 1 {name=l118 lab=sq}
+C {lab_pin.sym} 1280 780 0 1 {name=l119 lab=sq_b}
+C {lab_pin.sym} 1280 800 0 1 {name=l120 lab=track}
+C {lab_pin.sym} 1280 820 0 1 {name=l121 lab=track_b}
+C {lab_pin.sym} 1180 700 0 0 {name=l122 lab=VDD}
+C {lab_pin.sym} 1180 900 0 0 {name=l123 lab=VSS}
+C {ipin.sym} -400 240 0 0 {name=p97 lab=CLK}
+C {ipin.sym} -400 280 0 0 {name=p98 lab=RST_N}
+C {ipin.sym} -400 320 0 0 {name=p99 lab=SQ_EN}
+C {ipin.sym} -400 360 0 0 {name=p100 lab=LOS_LEVEL1}
+C {ipin.sym} -400 400 0 0 {name=p101 lab=LOS_LEVEL0}
+C {opin.sym} -400 440 0 0 {name=p102 lab=LOS}
+C {opin.sym} -400 480 0 0 {name=p103 lab=IMON}

@@ -2,7 +2,7 @@
 # eye.tcl   Eye height, jitter and bit errors of a PRBS7 run
 # -----------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] prbs7.tcl]
+source [file join [file dirname [file normalize [info script]]] pattern.tcl]
 
 namespace eval eye {
     variable steps       64
@@ -109,9 +109,20 @@ proc eye::read_setup {path} {
             error "$path: $key \"$value\" is not an integer of at least $least"
         }
     }
+
+    # PRBS7 from its seed unless the run names another stream
+    set pattern [expr {[dict exists $setup pattern] ? [dict get $setup pattern] : 7}]
+    set offset [expr {[dict exists $setup offset] ? [dict get $setup offset] : 0}]
+    if {$pattern ni {7 15}} {
+        error "$path: pattern \"$pattern\" is neither 7 nor 15"
+    }
+    if {![string is entier -strict $offset] || $offset < 0} {
+        error "$path: offset \"$offset\" is not a non-negative integer"
+    }
     return [dict create rate [expr {double($rate)}] \
                 preamble [expr {[dict get $setup preamble]}] \
-                bits [expr {[dict get $setup bits]}]]
+                bits [expr {[dict get $setup bits]}] \
+                pattern $pattern offset [expr {$offset}]]
 }
 
 # -----------------------------------------------------------------------------
@@ -189,9 +200,11 @@ proc eye::spread {phases} {
 proc eye::measure {times values setup} {
     variable steps
     variable max_latency
+    set pattern 7
+    set offset 0
     dict with setup {}
 
-    set stream [lrange [prbs7::bits [expr {$preamble + $bits}]] $preamble end]
+    set stream [pattern::prbs $pattern $bits [expr {$offset + $preamble}]]
     set ones {}
     set zeros {}
     set offset 0

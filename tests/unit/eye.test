@@ -541,4 +541,42 @@ test eye-4.19 {row of one number} -setup {
     removeFile one_column.txt
 } -match glob -result {1 1 1 1 *line 3 is not two numbers*}
 
+# -----------------------------------------------------------------------------
+# Other streams
+# -----------------------------------------------------------------------------
+# A window of 2^15-1 that starts 40 bits before the seed, measured from bit 40
+test eye-5.1 {a PRBS15 window from its offset gives the full eye and no errors} {
+    set bits [pattern::prbs 15 200 -40]
+    set points [ideal 0.25 1.3 0.1 $bits]
+    set times {}
+    set values {}
+    foreach {time value} $points {
+        lappend times [expr {$time / $::rate}]
+        lappend values $value
+    }
+    set right [eye::measure $times $values [dict create rate $::rate preamble 40 bits 150 pattern 15 offset 32727]]
+    set wrong [eye::measure $times $values [dict create rate $::rate preamble 40 bits 150]]
+    list [within [dict get $right eye_mv] 500.0 1e-9] [dict get $right bit_errors] \
+        [expr {[dict get $wrong bit_errors] > 20}]
+} {1 0 1}
+
+test eye-5.2 {pattern and offset from the setup file} -setup {
+    set good [write_setup good_stream.txt "rate 1e9\npattern 15\noffset 32727\npreamble 40\nbits 150"]
+} -body {
+    set setup [eye::read_setup $good]
+    list [dict get $setup pattern] [dict get $setup offset] [dict get $setup preamble]
+} -cleanup {
+    removeFile good_stream.txt
+} -result {15 32727 40}
+
+test eye-5.3 {an unknown pattern or a bad offset fails} -setup {
+    set nine [write_setup nine.txt "rate 1e9\npattern 9\npreamble 4\nbits 8"]
+    set negative [write_setup negative.txt "rate 1e9\noffset -3\npreamble 4\nbits 8"]
+} -body {
+    list [catch {eye::read_setup $nine} one] $one [catch {eye::read_setup $negative} two] $two
+} -cleanup {
+    removeFile nine.txt
+    removeFile negative.txt
+} -match glob -result {1 {*pattern "9" is neither 7 nor 15} 1 {*offset "-3" is not a non-negative integer}}
+
 tcltest::cleanupTests
