@@ -16,7 +16,7 @@ all: eye
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-netlist: $(SPICE) build/stim/prbs7.inc
+netlist: $(SPICE) build/stim/prbs7.inc build/rtl/los_ctrl.vvp
 
 # xschem's exit code is no error flag: the complete top netlist came out with
 # code 10. The netlist itself is checked instead.
@@ -33,6 +33,11 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 build/stim/prbs7.inc: scripts/prbs7.tcl
 	@mkdir -p build/stim
 	$(TCLSH) scripts/prbs7.tcl -out $@
+
+# The logic as d_cosim runs it inside every bench
+build/rtl/los_ctrl.vvp: rtl/los_ctrl_cosim.sv rtl/los_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s los_ctrl_cosim -o $@ rtl/los_ctrl_cosim.sv rtl/los_ctrl.sv
 
 # ---------------------------------------------------------------------------
 # Layout
