@@ -1,6 +1,7 @@
 // -----------------------------------------------------------------------------
 // los_ctrl.sv   Loss-of-signal, squelch and loop mode logic
 // -----------------------------------------------------------------------------
+`timescale 1ns/1ps
 
 module los_ctrl #(
     parameter int unsigned ASSERT_COUNT   = 8,
