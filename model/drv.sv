@@ -1,10 +1,12 @@
 // -----------------------------------------------------------------------------
-// drv.sv   Line driver, gain section into a tanh limit
+// drv.sv   Line driver, gain section into a tanh limit, with squelch
 // -----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-// The driver's equation is a limiting stage's, with its own fitted section
-// and the swing it reaches into the line.
+// out = SWING_V tanh(linear / SWING_V), linear = GAIN H(s) in, as in a
+// limiting stage, with the driver's own fitted section and the swing it
+// reaches into the line. While squelch is high the output sits at -SWING_V,
+// as the transistor driver does with its tail steered to one side.
 module drv #(
     parameter real GAIN    = 1.0,
     parameter real FZ_HZ   = 0.0,
@@ -14,13 +16,21 @@ module drv #(
     parameter real STEP_S  = 1.0e-12
 ) (
     input  logic clock,
+    input  logic squelch,
     input  real  in,
     output real  out
 );
-    la_stage #(
-        .GAIN(GAIN), .FZ_HZ(FZ_HZ), .F0_HZ(F0_HZ), .Q(Q), .SWING_V(SWING_V),
-        .STEP_S(STEP_S)
-    ) stage (
-        .clock(clock), .in(in), .out(out)
+    real linear;
+
+    initial
+        if (SWING_V <= 0.0)
+            $fatal(1, "%m: SWING_V (%g) must be positive", SWING_V);
+
+    second_order #(
+        .GAIN(GAIN), .FZ_HZ(FZ_HZ), .F0_HZ(F0_HZ), .Q(Q), .STEP_S(STEP_S)
+    ) response (
+        .clock(clock), .in(in), .out(linear)
     );
+
+    assign out = squelch ? -SWING_V : SWING_V * $tanh(linear / SWING_V);
 endmodule

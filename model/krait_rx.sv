@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// krait_rx.sv   Receiver chain with its dark-current and offset loops
+// krait_rx.sv   Receiver chain with its loops and signal detector
 // -----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
@@ -39,23 +39,38 @@ module krait_rx #(
     parameter real DRV_SWING_V   = 0.0,
     parameter real DCC_CORNER_HZ = 0.0,
     parameter real OSC_CORNER_HZ = 0.0,
-    parameter real IMEAN_A       = 0.0
+    parameter real IMEAN_A       = 0.0,
+
+    // Tracking corners and signal detector, which only the logic's
+    // testbench sets
+    parameter real DCC_TRACK_CORNER_HZ = 0.0,
+    parameter real OSC_TRACK_CORNER_HZ = 0.0,
+    parameter real SIGDET_COUPLING_HZ  = 1.0e6,
+    parameter real SIGDET_FILTER_HZ    = 3.0e6,
+    parameter real SIGDET_ASSERT_V     = 0.0,
+    parameter real SIGDET_DEASSERT_V   = 0.0,
+
+    // One step, the testbench's clock period
+    parameter real STEP_S = 1.0e-12
 ) (
     input  logic clock,
+    input  logic track = 1'b0,
+    input  logic sq    = 1'b0,
     input  real  photocurrent,
-    output real  out
+    output real  out,
+    output logic det_lo,
+    output logic det_hi
 );
-    // One step of 1 ps, the testbench's clock period
-    localparam real STEP_S = 1.0e-12;
-
     real sink, tia_out, la1_out, la2_in, la2_out, la3_out, la4_out, correction;
+    real sigdet_level;
 
     // Values the sections cannot check
     initial begin
         if (TIA_ZT_OHM <= 0.0 || LA1_GAIN <= 0.0 || LA2_GAIN <= 0.0
                 || LA3_GAIN <= 0.0 || LA4_GAIN <= 0.0 || DRV_GAIN <= 0.0)
             $fatal(1, "%m: the transimpedance and every gain must be positive (given by -P)");
-        if (DCC_CORNER_HZ < 0.0 || OSC_CORNER_HZ < 0.0)
+        if (DCC_CORNER_HZ < 0.0 || OSC_CORNER_HZ < 0.0
+                || DCC_TRACK_CORNER_HZ < 0.0 || OSC_TRACK_CORNER_HZ < 0.0)
             $fatal(1, "%m: the loop corners must not be negative");
     end
 
@@ -101,21 +116,30 @@ module krait_rx #(
         .GAIN(DRV_GAIN), .FZ_HZ(DRV_FZ_HZ), .F0_HZ(DRV_F0_HZ), .Q(DRV_Q),
         .SWING_V(DRV_SWING_V), .STEP_S(STEP_S)
     ) drv (
-        .clock(clock), .in(la4_out), .out(out)
+        .clock(clock), .squelch(sq), .in(la4_out), .out(out)
+    );
+
+    // Signal detector
+    sigdet #(
+        .COUPLING_HZ(SIGDET_COUPLING_HZ), .FILTER_HZ(SIGDET_FILTER_HZ),
+        .ASSERT_V(SIGDET_ASSERT_V), .DEASSERT_V(SIGDET_DEASSERT_V), .STEP_S(STEP_S)
+    ) sigdet (
+        .clock(clock), .in(la2_out), .level(sigdet_level), .det_lo(det_lo),
+        .det_hi(det_hi)
     );
 
     // Loops, started at their equilibrium for the mean photocurrent
     dcc #(
-        .CORNER_HZ(DCC_CORNER_HZ), .ZT_OHM(TIA_ZT_OHM), .INITIAL_A(IMEAN_A),
-        .STEP_S(STEP_S)
+        .CORNER_HZ(DCC_CORNER_HZ), .TRACK_CORNER_HZ(DCC_TRACK_CORNER_HZ),
+        .ZT_OHM(TIA_ZT_OHM), .INITIAL_A(IMEAN_A), .STEP_S(STEP_S)
     ) dcc (
-        .clock(clock), .sense(tia_out), .sink(sink)
+        .clock(clock), .track(track), .sense(tia_out), .sink(sink)
     );
 
     osc #(
-        .CORNER_HZ(OSC_CORNER_HZ), .LA2_GAIN(LA2_GAIN), .LA3_GAIN(LA3_GAIN),
-        .LA4_GAIN(LA4_GAIN), .STEP_S(STEP_S)
+        .CORNER_HZ(OSC_CORNER_HZ), .TRACK_CORNER_HZ(OSC_TRACK_CORNER_HZ),
+        .LA2_GAIN(LA2_GAIN), .LA3_GAIN(LA3_GAIN), .LA4_GAIN(LA4_GAIN), .STEP_S(STEP_S)
     ) osc (
-        .clock(clock), .sense(la4_out), .correction(correction)
+        .clock(clock), .track(track), .sense(la4_out), .correction(correction)
     );
 endmodule

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] eye.tcl]
 
 namespace eval model {
     variable directory [file join [file dirname [file dirname [file normalize [info script]]]] model]
-    variable sources {second_order.sv tia.sv la_stage.sv drv.sv dcc.sv osc.sv krait_rx.sv}
+    variable sources {second_order.sv tia.sv la_stage.sv drv.sv dcc.sv osc.sv sigdet.sv krait_rx.sv}
     variable reference_ps 20000
     variable default_imean 100e-6
 
