@@ -233,10 +233,15 @@ proc crossings::configuration {root path} {
         dict set corners $name $corner
     }
 
+    # A bench with no_corners gives the same figures at every crossing, so
+    # it is left out.
     set benches {}
     foreach bench [entries $documents arrays bench] {
         if {![dict exists $bench name]} {
             error "$path: a bench has no name"
+        }
+        if {[dict exists $bench no_corners]} {
+            continue
         }
         lappend benches [dict get $bench name]
     }

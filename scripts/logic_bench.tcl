@@ -106,6 +106,7 @@ proc logicbench::count {text name bench} {
 # -----------------------------------------------------------------------------
 
 proc logicbench::icarus {name dir arguments run_arguments} {
+    file mkdir $dir
     set vvp [file join $dir $name.vvp]
     file delete $vvp
     if {[catch {exec iverilog -g2012 -o $vvp {*}$arguments 2>@1} output]} {

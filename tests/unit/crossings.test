@@ -115,6 +115,14 @@ test crossings-4 {a layout listed for tia is reported as its view} {
         [string match "*The runs simulate the extracted netlists of tia and the schematic netlists of the other blocks.*" $text]
 } {tia 1}
 
+test crossings-20 {a bench with no_corners is left out of the crossings} {
+    set folder [case_copy]
+    set channel [open [file join $folder base.toml] a]
+    puts $channel "\n\[\[bench\]\]\nname       = \"logic\"\ncommand    = \"tclsh scripts/logic_bench.tcl\"\nno_corners = \"the model's own corner\""
+    close $channel
+    dict get [crossings::configuration $folder crossings.toml] benches
+} {tia_ac chain_ac}
+
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
