@@ -215,9 +215,10 @@ module logic_tb;
         end
     endtask
 
-    task automatic burst(input string name, input real swing, input integer bits);
+    task automatic burst(input string name, input real swing, input integer bits,
+                         input integer order = 7);
         expect_class(name, amplitude_class(swing), SETTLE_NS);
-        prbs(7, swing, bits);
+        prbs(order, swing, bits);
     endtask
 
     task automatic silence(input string name, input integer bits);
@@ -454,9 +455,9 @@ module logic_tb;
                 1.25 * DEASSERT_SWING, 6);
         burst("burst above the deassert level", 1.25 * DEASSERT_SWING, 2000);
 
-        // Runs of equal bits while tracking. The detector's level dips
-        // during each run, below the assert level for less than the count
-        // at 200 bits, so LOS holds.
+        // Runs of equal bits while tracking. The detector's level dips in
+        // each run, the deepest (200 bits) below the deassert level for
+        // 35 ns at tt and never below the assert level, so LOS holds.
         expect_rules("runs of 72 to 200 equal bits", ANY, ANY, HOLD, 0);
         prbs(7, 20.0e-6, 300);
         send(mean_a + 10.0e-6, 72);
@@ -481,12 +482,10 @@ module logic_tb;
         sq_en <= #(CLOCK_PS / 3) 1'b1;
         send(mean_a, 500);
 
-        // Long PRBS. The 2^15-1 sequence's density of ones wanders over the
-        // coupling's time constant and moves the level by up to 40% about
-        // its mean, so only det_lo is held.
+        // Long PRBS. The wander of the 2^15-1 sequence's density of ones
+        // moves the level at 20 uA p-p from 78 to 91 mV at tt.
         burst("PRBS7 near the deassert level", 1.3 * DEASSERT_SWING, 127 * 40);
-        expect_rules("PRBS 2^15-1", 1, ANY, HOLD, 0);
-        prbs(15, 20.0e-6, PRBS15_BITS);
+        burst("PRBS 2^15-1", 20.0e-6, PRBS15_BITS, 15);
 
         // Steps of the mean current
         mean_step("step from 100 uA to dark while tracking", 0.0, 0.0, 1000);

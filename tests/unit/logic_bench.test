@@ -163,4 +163,5 @@ test run-3 {the bench exits 1 on a missing parameter file and still runs the res
         [regexp {none.txt does not exist} $output]
 } {1 1 1}
 
+file delete -force $logic_runs
 tcltest::cleanupTests

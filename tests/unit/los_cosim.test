@@ -104,4 +104,5 @@ test cosim-7 {sq rises five edges after the reset's release} -body {
     expr {abs([dict get $measures sq_rise_s] - 212.55e-9) < 0.2e-9}
 } -result 1
 
+file delete -force $cosim_run
 tcltest::cleanupTests
