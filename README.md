@@ -88,7 +88,7 @@ The datasheet is doc/datasheet.rst. Its curves (chain response, eyes at the typi
 
 ![Layout of the TIA](doc/plots/tia_layout.png)
 
-signoff/pending, which CI prints, lists what is not built yet and every row not met. It is empty.
+signoff/pending, which CI prints, lists what is not built yet and every row not met. It holds the five rows of the logic's OpenROAD flow, which is not built yet.
 
 ## 2 Use
 
@@ -110,9 +110,10 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 |---|---|
 | cells/ | One xschem schematic and symbol per block: tia, dcc, la_stage, osc, drv, bias, and the top krait_rx |
 | layout/ | The Magic Tcl script that draws the TIA |
-| model/ | The real-number SystemVerilog model, one module a block, and its sweep and eye testbenches |
+| model/ | The real-number SystemVerilog model, one module a block, its sweep, eye and logic testbenches, and the parameter file of the logic testbench |
+| rtl/ | The loss-of-signal logic (los_ctrl), its wrapper for d_cosim and its reset test |
 | benches/ | Plain ngspice decks, one per bench, the shared fixture (photodiode, bias source, line load) and the crossings' configuration |
-| scripts/ | PRBS7 source, eye measurement, curves and eye plot, layout plot, crossings' table, the loop-break runner of the stability benches, and the model's fit, bench, runner and long eyes |
+| scripts/ | PRBS7 source, eye measurement, curves and eye plot, layout plot, crossings' table, the loop-break runner of the stability benches, and the model's fit, bench, runner and long eyes, and the logic bench |
 | signoff/ | Sign-off configurations, the copied limits and the pending list |
 | tests/ | Unit tests (tests/unit), their inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | Datasheet and its curves (doc/plots), design review, crossings' table, the model's long eyes and one note per design failure met (doc/notes) |
@@ -134,6 +135,7 @@ The table below gives the wall time of one `signoff sim signoff/krait_rx.toml BE
 | osc_loop | 4.8 s | 10 |
 | startup | 18 s | 10, plus 10 for the planted dark-current fault |
 | model | 51 s | 5 |
+| logic | 41 s | 1, plus 1 for the planted logic fault |
 | signoff/tia.toml, whole run | 16 s | 1 |
 
 The whole CI run of `.ci/run` on a clean clone of commit 5e89469 took 10 minutes 53 seconds on 8 cores and 77 core-minutes, against a budget of 100 core-minutes. The 80 mismatch eye runs take about a third of it. `make crossings` took 15 minutes on 4 cores (54 core-minutes) without the model bench, whose 13 runs there took 2 minutes 51 seconds on 4 cores, and the mismatch eye run at cold_rclow 9 minutes on 3 cores. `make model-eye` took 20 minutes on one core.
