@@ -18,7 +18,7 @@ all: eye
 # ---------------------------------------------------------------------------
 STIMULI  := prbs7 los step_up step_down track15_worst track15_seed
 
-netlist: $(SPICE) $(STIMULI:%=build/stim/%.inc)
+netlist: $(SPICE) $(STIMULI:%=build/stim/%.inc) build/rtl/los_ctrl.vvp
 
 # xschem's exit code is no error flag: the complete top netlist came out with
 # code 10. The netlist itself is checked instead.
@@ -35,6 +35,11 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 build/stim/prbs7.inc: scripts/prbs7.tcl
 	@mkdir -p build/stim
 	$(TCLSH) scripts/prbs7.tcl -out $@
+
+# The logic as d_cosim runs it inside every bench
+build/rtl/los_ctrl.vvp: rtl/los_ctrl_cosim.sv rtl/los_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s los_ctrl_cosim -o $@ rtl/los_ctrl_cosim.sv rtl/los_ctrl.sv
 
 # ---------------------------------------------------------------------------
 # Stimuli of the loss-of-signal and tracking benches
