@@ -13,6 +13,8 @@ C {ipin.sym} -600 -660 0 0 {name=p2 lab=INN}
 C {opin.sym} -600 -620 0 0 {name=p3 lab=SINK_G}
 C {iopin.sym} -600 -580 0 0 {name=p4 lab=IBP_DCC}
 C {iopin.sym} -600 -540 0 0 {name=p5 lab=IBN_DCC}
+C {ipin.sym} -600 -420 0 0 {name=p8 lab=TRACK}
+C {ipin.sym} -600 -380 0 0 {name=p9 lab=TRACK_B}
 C {iopin.sym} -600 -500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -460 0 0 {name=p7 lab=VSS}
 T {Low-pass} 0 -920 0 0 0.4 0.4 {}
@@ -35,61 +37,114 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -620 0 0 {name=C2 model=cap_mim_m3_1 W=31.
 C {lab_pin.sym} 560 -650 0 1 {name=l16 lab=inn_lp}
 C {lab_pin.sym} 560 -590 0 1 {name=l17 lab=VSS}
 T {copy of C1} 590 -600 0 0 0.2 0.2 {}
-T {Transconductor} 1100 -920 0 0 0.4 0.4 {}
-L 4 1100 -890 1800 -890 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -780 0 0 {name=M1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1160 -810 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 1120 -780 0 0 {name=l19 lab=ota_d}
-C {lab_pin.sym} 1160 -750 0 1 {name=l20 lab=ota_d}
-C {lab_pin.sym} 1160 -780 0 1 {name=l21 lab=VDD}
-T {lvt keeps ota_d above 0.5 V at cold, 4 um long for output resistance} 1200 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -780 0 0 {name=M2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -810 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 1580 -780 0 0 {name=l23 lab=ota_d}
-C {lab_pin.sym} 1620 -750 0 1 {name=l24 lab=SINK_G}
-C {lab_pin.sym} 1620 -780 0 1 {name=l25 lab=VDD}
+T {Transconductor} 1100 -1320 0 0 0.4 0.4 {}
+L 4 1100 -1290 1800 -1290 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 -1180 0 0 {name=R5 W=0.35 L=3300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 -1210 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 1140 -1150 0 1 {name=l102 lab=t_m1}
+C {lab_pin.sym} 1120 -1180 0 0 {name=l103 lab=VSS}
+T {3 Mohm, bypassed in acquisition. Sized so that ota_d sits where it sits in acquisition, so a change of mode puts almost no charge on SINK_G} 1180 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -1180 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 -1210 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 1320 -1180 0 0 {name=l105 lab=TRACK}
+C {lab_pin.sym} 1360 -1150 0 1 {name=l106 lab=t_m1}
+C {lab_pin.sym} 1360 -1180 0 1 {name=l107 lab=VDD}
+T {closed in acquisition} 1400 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 -980 0 0 {name=R3 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 -1010 0 1 {name=l108 lab=t_m1}
+C {lab_pin.sym} 1140 -950 0 1 {name=l109 lab=s_m1}
+C {lab_pin.sym} 1120 -980 0 0 {name=l110 lab=VSS}
+T {150 kohm, 0.12 V at 0.8 uA cuts the mirror's mismatch about fourfold} 1180 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -1180 0 0 {name=R7 W=0.35 L=3300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 -1210 0 1 {name=l111 lab=VDD}
+C {lab_pin.sym} 1600 -1150 0 1 {name=l112 lab=t_m2}
+C {lab_pin.sym} 1580 -1180 0 0 {name=l113 lab=VSS}
+T {copy of R5} 1640 -1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -1180 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 -1210 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 1740 -1180 0 0 {name=l115 lab=TRACK}
+C {lab_pin.sym} 1780 -1150 0 1 {name=l116 lab=t_m2}
+C {lab_pin.sym} 1780 -1180 0 1 {name=l117 lab=VDD}
+T {copy of M15} 1820 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -980 0 0 {name=R6 W=0.35 L=165 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 -1010 0 1 {name=l118 lab=t_m2}
+C {lab_pin.sym} 1600 -950 0 1 {name=l119 lab=s_m2}
+C {lab_pin.sym} 1580 -980 0 0 {name=l120 lab=VSS}
+T {copy of R3} 1640 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -780 0 0 {name=M1 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 -810 0 1 {name=l121 lab=s_m1}
+C {lab_pin.sym} 1120 -780 0 0 {name=l122 lab=ota_d}
+C {lab_pin.sym} 1160 -750 0 1 {name=l123 lab=ota_d}
+C {lab_pin.sym} 1160 -780 0 1 {name=l124 lab=VDD}
+T {lvt keeps ota_d above 0.75 V at cold. 24 um2 with the resistors gives about 0.5 mV at the input in either mode} 1200 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -780 0 0 {name=M2 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -810 0 1 {name=l125 lab=s_m2}
+C {lab_pin.sym} 1580 -780 0 0 {name=l126 lab=ota_d}
+C {lab_pin.sym} 1620 -750 0 1 {name=l127 lab=SINK_G}
+C {lab_pin.sym} 1620 -780 0 1 {name=l128 lab=VDD}
 T {copy of M1} 1660 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -580 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 -610 0 1 {name=l26 lab=ota_d}
-C {lab_pin.sym} 1120 -580 0 0 {name=l27 lab=inp_lp}
-C {lab_pin.sym} 1160 -550 0 1 {name=l28 lab=deg_p}
-C {lab_pin.sym} 1160 -580 0 1 {name=l29 lab=VSS}
-T {weak inversion at 1.9 uA} 1200 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -580 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -610 0 1 {name=l30 lab=SINK_G}
-C {lab_pin.sym} 1580 -580 0 0 {name=l31 lab=inn_lp}
-C {lab_pin.sym} 1620 -550 0 1 {name=l32 lab=deg_n}
-C {lab_pin.sym} 1620 -580 0 1 {name=l33 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -680 0 0 {name=M17 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 -710 0 1 {name=l161 lab=ota_d}
+C {lab_pin.sym} 1120 -680 0 0 {name=l162 lab=inp_lp}
+C {lab_pin.sym} 1160 -650 0 1 {name=l163 lab=d3}
+C {lab_pin.sym} 1160 -680 0 1 {name=l164 lab=VSS}
+T {lvt cascode on the same gate holds M3 near 0.2 V of Vds, so the output resistance hides SINK_G} 1200 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -680 0 0 {name=M18 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -710 0 1 {name=l165 lab=SINK_G}
+C {lab_pin.sym} 1580 -680 0 0 {name=l166 lab=inn_lp}
+C {lab_pin.sym} 1620 -650 0 1 {name=l167 lab=d4}
+C {lab_pin.sym} 1620 -680 0 1 {name=l168 lab=VSS}
+T {copy of M17} 1660 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -580 0 0 {name=M3 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 -610 0 1 {name=l129 lab=d3}
+C {lab_pin.sym} 1120 -580 0 0 {name=l130 lab=inp_lp}
+C {lab_pin.sym} 1160 -550 0 1 {name=l131 lab=tail}
+C {lab_pin.sym} 1160 -580 0 1 {name=l132 lab=VSS}
+T {weak inversion, so gm follows the tail, 80 um2 for 0.6 mV (one sigma)} 1200 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -580 0 0 {name=M4 L=4 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -610 0 1 {name=l133 lab=d4}
+C {lab_pin.sym} 1580 -580 0 0 {name=l134 lab=inn_lp}
+C {lab_pin.sym} 1620 -550 0 1 {name=l135 lab=tail}
+C {lab_pin.sym} 1620 -580 0 1 {name=l136 lab=VSS}
 T {copy of M3} 1660 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -480 0 0 {name=R3 W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -510 0 1 {name=l34 lab=deg_p}
-C {lab_pin.sym} 1400 -450 0 1 {name=l35 lab=deg_n}
-C {lab_pin.sym} 1380 -480 0 0 {name=l36 lab=VSS}
-T {55 kohm sets Gm near 22 uS} 1430 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -380 0 0 {name=M5 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 -410 0 1 {name=l37 lab=deg_p}
-C {lab_pin.sym} 1120 -380 0 0 {name=l38 lab=IBN_DCC}
-C {lab_pin.sym} 1160 -350 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1160 -380 0 1 {name=l40 lab=VSS}
-T {tail 1.9 uA from the 25 uA reference} 1200 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -380 0 0 {name=M6 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -410 0 1 {name=l41 lab=deg_n}
-C {lab_pin.sym} 1580 -380 0 0 {name=l42 lab=IBN_DCC}
-C {lab_pin.sym} 1620 -350 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 1620 -380 0 1 {name=l44 lab=VSS}
-T {copy of M5} 1660 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1370 -380 0 0 {name=M5 L=2.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1390 -410 0 1 {name=l137 lab=tail}
+C {lab_pin.sym} 1350 -380 0 0 {name=l138 lab=IBN_DCC}
+C {lab_pin.sym} 1390 -350 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1390 -380 0 1 {name=l140 lab=VSS}
+T {tail 1.6 uA from the 25 uA reference, 0.15 uA in tracking} 1430 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -200 0 0 {name=M7 L=2 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 -230 0 1 {name=l45 lab=IBN_DCC}
-C {lab_pin.sym} 1120 -200 0 0 {name=l46 lab=IBN_DCC}
-C {lab_pin.sym} 1160 -170 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1160 -200 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 1160 -230 0 1 {name=l141 lab=IBN_DCC}
+C {lab_pin.sym} 1120 -200 0 0 {name=l142 lab=IBN_DCC}
+C {lab_pin.sym} 1160 -170 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1160 -200 0 1 {name=l144 lab=VSS}
 T {reference, 25 uA from IBN_DCC} 1200 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M6 L=2 W=115 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 1 {name=l145 lab=ref_track}
+C {lab_pin.sym} 1580 -200 0 0 {name=l146 lab=IBN_DCC}
+C {lab_pin.sym} 1620 -170 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1620 -200 0 1 {name=l148 lab=VSS}
+T {11.5 times M7, joins the reference in tracking. The ratio is 12.5 because gm/Id rises as the pair goes deeper into weak inversion} 1660 -180 0 0 0.2 0.2 {}
+T {Mode} 1100 -60 0 0 0.4 0.4 {}
+L 4 1100 -30 1800 -30 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 80 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 50 0 1 {name=l149 lab=IBN_DCC}
+C {lab_pin.sym} 1120 80 0 0 {name=l150 lab=TRACK}
+C {lab_pin.sym} 1160 110 0 1 {name=l151 lab=ref_track}
+C {lab_pin.sym} 1160 80 0 1 {name=l152 lab=VSS}
+T {transmission gate, closed in tracking} 1200 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 80 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 50 0 1 {name=l153 lab=IBN_DCC}
+C {lab_pin.sym} 1580 80 0 0 {name=l154 lab=TRACK_B}
+C {lab_pin.sym} 1620 110 0 1 {name=l155 lab=ref_track}
+C {lab_pin.sym} 1620 80 0 1 {name=l156 lab=VDD}
+T {pairs with M13} 1660 100 0 0 0.2 0.2 {}
 T {Hold capacitor} 0 -400 0 0 0.4 0.4 {}
 L 4 0 -370 700 -370 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -260 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 60 -290 0 1 {name=l49 lab=SINK_G}
 C {lab_pin.sym} 60 -230 0 1 {name=l50 lab=VSS}
-T {5 pF to VSS, with Gm sets the loop corner near 0.5 MHz} 90 -240 0 0 0.2 0.2 {}
+T {5 pF to VSS, with Gm sets the loop corner near 0.5 MHz, 50 kHz in tracking} 90 -240 0 0 0.2 0.2 {}
 T {Floor clamp} 0 -100 0 0 0.4 0.4 {}
 L 4 0 -70 700 -70 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 40 40 0 0 {name=M8 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -98,24 +153,24 @@ C {lab_pin.sym} 20 40 0 0 {name=l52 lab=IBP_DCC}
 C {lab_pin.sym} 60 70 0 1 {name=l53 lab=IBP_DCC}
 C {lab_pin.sym} 60 40 0 1 {name=l54 lab=VDD}
 T {reference, 25 uA from IBP_DCC} 100 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 40 0 0 {name=M9 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 40 0 0 {name=M9 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 10 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 540 40 0 0 {name=l56 lab=IBP_DCC}
 C {lab_pin.sym} 580 70 0 1 {name=l57 lab=clamp_g}
 C {lab_pin.sym} 580 40 0 1 {name=l58 lab=VDD}
-T {3 uA into the replica, lvt for headroom at 1.62 V} 620 60 0 0 0.2 0.2 {}
+T {1.5 uA into the replica, lvt for headroom at 1.62 V. The low current keeps the floor well under SINK_G, so M11 leaks little} 620 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 240 0 0 {name=M10 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 210 0 1 {name=l59 lab=clamp_g}
 C {lab_pin.sym} 540 240 0 0 {name=l60 lab=clamp_g}
 C {lab_pin.sym} 580 270 0 1 {name=l61 lab=floor}
 C {lab_pin.sym} 580 240 0 1 {name=l62 lab=VSS}
-T {10 times M11, which keeps the clamp off above the floor} 620 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 240 0 0 {name=M11 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {40 times M11, which keeps the clamp off above the floor} 620 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 240 0 0 {name=M11 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 210 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1060 240 0 0 {name=l64 lab=clamp_g}
 C {lab_pin.sym} 1100 270 0 1 {name=l65 lab=SINK_G}
 C {lab_pin.sym} 1100 240 0 1 {name=l66 lab=VSS}
-T {clamp, lifts SINK_G to the floor at power-up} 1140 260 0 0 0.2 0.2 {}
+T {clamp, lifts SINK_G to the floor at power-up. L 4 keeps its leakage under 1 nA, which the tracking Gm would read as 0.4 mV} 1140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 440 0 0 {name=M12 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 410 0 1 {name=l67 lab=floor}
 C {lab_pin.sym} 540 440 0 0 {name=l68 lab=floor}

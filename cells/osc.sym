@@ -12,6 +12,8 @@ B 5 -82.5 -22.5 -77.5 -17.5 {name=INN dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=OUTP dir=out}
 B 5 77.5 -22.5 82.5 -17.5 {name=OUTN dir=out}
 B 5 -82.5 -2.5 -77.5 2.5 {name=IBN_OSC dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=TRACK dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=TRACK_B dir=in}
 B 5 -22.5 -82.5 -17.5 -77.5 {name=VDD dir=inout}
 B 5 -22.5 77.5 -17.5 82.5 {name=VSS dir=inout}
 L 4 -80 -40 -60 -40 {}
@@ -20,6 +22,10 @@ L 4 -80 -20 -60 -20 {}
 T {INN} -55 -26 0 0 0.15 0.15 {}
 L 4 -80 0 -60 0 {}
 T {IBN_OSC} -55 -6 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+T {TRACK} -55 14 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+T {TRACK_B} -55 34 0 0 0.15 0.15 {}
 L 4 80 -40 60 -40 {}
 T {OUTP} 55 -46 0 1 0.15 0.15 {}
 L 4 80 -20 60 -20 {}
