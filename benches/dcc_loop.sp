@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Run through scripts/loop_bench.tcl, which breaks the IN sink's gate in
 * tia from sink_g and adds the probes Vinj_sink_g, Vprobe_sink_g, Iinj_sink_g.
-.param imean=100u
+.param imean=100u track=0
 .param vinj_sink_g=0 iinj_sink_g=0
 .include loop_cells.spice
 .include fixture.sp

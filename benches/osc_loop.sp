@@ -4,7 +4,7 @@
 * Run through scripts/loop_bench.tcl, which breaks the transconductor gates
 * in osc from filt_p and filt_n and adds a probe on each. The injections
 * are differential, half on each side with opposite signs.
-.param imean=100u
+.param imean=100u track=0
 .param vinj_filt_p=0 iinj_filt_p=0 vinj_filt_n=0 iinj_filt_n=0
 .include loop_cells.spice
 .include fixture.sp

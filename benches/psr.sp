@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * psr.sp   Supply ripple and settled offset as input current
 * ---------------------------------------------------------------------------
-.param imean=100u
+.param imean=100u track=0
 .include ../build/spice/krait_rx.spice
 .include fixture.sp
 

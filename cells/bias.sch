@@ -112,6 +112,12 @@ C {lab_pin.sym} 400 1020 0 0 {name=l81 lab=IBIAS}
 C {lab_pin.sym} 440 1050 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 440 1020 0 1 {name=l83 lab=VSS}
 T {100 uA to la4 bleeds} 460 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1020 0 0 {name=MP9 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 860 990 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 820 1020 0 0 {name=l122 lab=pref}
+C {lab_pin.sym} 860 1050 0 1 {name=l123 lab=ibn_imon}
+C {lab_pin.sym} 860 1020 0 1 {name=l124 lab=VDD}
+T {2 uA to the imon amplifier} 880 1025 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p61 lab=IBIAS}
 C {iopin.sym} -400 40 0 0 {name=p62 lab=ibn_tia_sink}
 C {iopin.sym} -400 80 0 0 {name=p63 lab=ibp_tia}
@@ -127,5 +133,6 @@ C {iopin.sym} -400 440 0 0 {name=p84 lab=ibn_la4}
 C {iopin.sym} -400 480 0 0 {name=p85 lab=ibp_la4}
 C {iopin.sym} -400 520 0 0 {name=p72 lab=ibn_osc}
 C {iopin.sym} -400 560 0 0 {name=p73 lab=ibn_drv}
+C {iopin.sym} -400 680 0 0 {name=p76 lab=ibn_imon}
 C {iopin.sym} -400 600 0 0 {name=p74 lab=VDD}
 C {iopin.sym} -400 640 0 0 {name=p75 lab=VSS}

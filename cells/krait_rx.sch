@@ -94,7 +94,8 @@ C {lab_pin.sym} 500.0 910.0 0 1 {name=l106 lab=ibp_la4}
 C {lab_pin.sym} 500.0 930.0 0 1 {name=l65 lab=ibn_osc}
 C {lab_pin.sym} 500.0 950.0 0 1 {name=l66 lab=ibn_drv}
 C {lab_pin.sym} 360.0 650.0 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 360.0 990.0 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 360.0 1010.0 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 500.0 970.0 0 1 {name=l230 lab=ibn_imon}
 C {devices/capa.sym} 2000 400 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 2000 370 0 1 {name=l69 lab=tia_p}
 C {lab_pin.sym} 2000 430 0 1 {name=l70 lab=VSS}
@@ -147,9 +148,46 @@ C {devices/capa.sym} 2720 560 0 0 {name=Cw13 m=1 value=20f}
 C {lab_pin.sym} 2720 530 0 1 {name=l109 lab=la4_n}
 C {lab_pin.sym} 2720 590 0 1 {name=l110 lab=VSS}
 T {wire estimate, longer route to the driver pair} 2750 565 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 360 0 1 {name=l201 lab=track}
+C {lab_pin.sym} 100 440 0 1 {name=l202 lab=track_b}
+C {lab_pin.sym} 720 420 0 0 {name=l203 lab=track}
+C {lab_pin.sym} 720 440 0 0 {name=l204 lab=track_b}
+T {Mode buffer} -400 1100 0 0 0.4 0.4 {}
+L 4 -400 1130 400 1130 {}
+C {sky130_fd_pr/pfet_01v8.sym} -360 1220 0 0 {name=MI2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 1190 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} -380 1220 0 0 {name=l206 lab=TRACK_IN}
+C {lab_pin.sym} -340 1250 0 1 {name=l207 lab=track_b}
+C {lab_pin.sym} -340 1220 0 1 {name=l208 lab=VDD}
+T {first inverter, drives track_b} -300 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -360 1340 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 1310 0 1 {name=l209 lab=track_b}
+C {lab_pin.sym} -380 1340 0 0 {name=l210 lab=TRACK_IN}
+C {lab_pin.sym} -340 1370 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} -340 1340 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 40 1220 0 0 {name=MI4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 1190 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 20 1220 0 0 {name=l214 lab=track_b}
+C {lab_pin.sym} 60 1250 0 1 {name=l215 lab=track}
+C {lab_pin.sym} 60 1220 0 1 {name=l216 lab=VDD}
+T {second inverter, drives track} 100 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 1340 0 0 {name=MI3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 1310 0 1 {name=l217 lab=track}
+C {lab_pin.sym} 20 1340 0 0 {name=l218 lab=track_b}
+C {lab_pin.sym} 60 1370 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 60 1340 0 1 {name=l220 lab=VSS}
+C {imon.sym} 0 800 0 0 {name=ximon}
+C {lab_pin.sym} -100 780 0 0 {name=l231 lab=sink_g}
+C {lab_pin.sym} -100 820 0 0 {name=l232 lab=ibn_tia_sink}
+C {lab_pin.sym} 0 880 0 0 {name=l233 lab=ibn_imon}
+C {lab_pin.sym} 100 800 0 1 {name=l234 lab=IMON}
+C {lab_pin.sym} -40 720 0 0 {name=l235 lab=VDD}
+C {lab_pin.sym} -40 880 0 0 {name=l236 lab=VSS}
 C {ipin.sym} -400 0 0 0 {name=p91 lab=IN}
 C {ipin.sym} -400 40 0 0 {name=p92 lab=IBIAS}
 C {opin.sym} -400 80 0 0 {name=p93 lab=OUTP}
 C {opin.sym} -400 120 0 0 {name=p94 lab=OUTN}
 C {iopin.sym} -400 160 0 0 {name=p95 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p96 lab=VSS}
+C {ipin.sym} -400 240 0 0 {name=p97 lab=TRACK_IN}
+C {opin.sym} -400 280 0 0 {name=p98 lab=IMON}
