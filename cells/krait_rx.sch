@@ -95,7 +95,8 @@ C {lab_pin.sym} 500.0 910.0 0 1 {name=l106 lab=ibp_la4}
 C {lab_pin.sym} 500.0 930.0 0 1 {name=l65 lab=ibn_osc}
 C {lab_pin.sym} 500.0 950.0 0 1 {name=l66 lab=ibn_drv}
 C {lab_pin.sym} 360.0 650.0 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 360.0 990.0 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 360.0 1010.0 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 500.0 970.0 0 1 {name=l230 lab=ibn_imon}
 C {devices/capa.sym} 2000 400 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 2000 370 0 1 {name=l69 lab=tia_p}
 C {lab_pin.sym} 2000 430 0 1 {name=l70 lab=VSS}
@@ -148,6 +149,17 @@ C {devices/capa.sym} 2720 560 0 0 {name=Cw13 m=1 value=20f}
 C {lab_pin.sym} 2720 530 0 1 {name=l109 lab=la4_n}
 C {lab_pin.sym} 2720 590 0 1 {name=l110 lab=VSS}
 T {wire estimate, longer route to the driver pair} 2750 565 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 360 0 1 {name=l201 lab=track}
+C {lab_pin.sym} 100 440 0 1 {name=l202 lab=track_b}
+C {lab_pin.sym} 720 420 0 0 {name=l203 lab=track}
+C {lab_pin.sym} 720 440 0 0 {name=l204 lab=track_b}
+C {imon.sym} 0 800 0 0 {name=ximon}
+C {lab_pin.sym} -100 780 0 0 {name=l231 lab=sink_g}
+C {lab_pin.sym} -100 820 0 0 {name=l232 lab=ibn_tia_sink}
+C {lab_pin.sym} 0 880 0 0 {name=l233 lab=ibn_imon}
+C {lab_pin.sym} 100 800 0 1 {name=l234 lab=IMON}
+C {lab_pin.sym} -40 720 0 0 {name=l235 lab=VDD}
+C {lab_pin.sym} -40 880 0 0 {name=l236 lab=VSS}
 C {ipin.sym} -400 0 0 0 {name=p91 lab=IN}
 C {ipin.sym} -400 40 0 0 {name=p92 lab=IBIAS}
 C {opin.sym} -400 80 0 0 {name=p93 lab=OUTP}

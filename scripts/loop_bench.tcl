@@ -104,6 +104,15 @@ proc loopbench::break_gates {lines cell nets} {
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
+# The fixture names the logic's build as $ROOT/..., which signoff resolves in
+# plain decks only. A command bench starts in the project's root.
+proc loopbench::copy_fixture {path dir} {
+    set text [string map [list {$ROOT} [pwd]] [read_file $path]]
+    set channel [open [file join $dir fixture.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc loopbench::read_file {path} {
     if {![file readable $path]} {
         error "cannot read $path"
@@ -139,7 +148,7 @@ proc loopbench::main {argv} {
     set channel [open [file join $dir loop_cells.spice] w]
     puts $channel [join [concat $broken $top] \n]
     close $channel
-    file copy -force [file join [file dirname $deck] fixture.sp] $dir
+    copy_fixture [file join [file dirname $deck] fixture.sp] $dir
 
     # header last, so that its corner parameters win over the deck's defaults
     set body [regsub {\n\.end\s*$} [string trimright [read_file $deck]] ""]

@@ -206,7 +206,7 @@ proc modelbench::main {} {
         error "krait_rx is not in build/spice/krait_rx.spice"
     }
     write_file [file join $dir model_cells.spice] [join [concat $cells [break_inputs $top]] \n]
-    file copy -force benches/fixture.sp $dir
+    loopbench::copy_fixture benches/fixture.sp $dir
     write_deck benches/model_blocks.sp [file join $dir model_blocks.sp]
     set log [run_ngspice $dir model_blocks.sp]
     if {![string match "*model_blocks = done*" $log]} {
