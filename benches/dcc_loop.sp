@@ -7,6 +7,7 @@
 .param vinj_sink_g=0 iinj_sink_g=0
 .include loop_cells.spice
 .include fixture.sp
+.include logic_held.sp
 
 Vdd    VDD  0   {vdd}
 Iphoto pd_k IN  DC {imean}

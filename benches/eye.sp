@@ -12,6 +12,7 @@
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/prbs7.inc
 .include fixture.sp
+.include logic_running.sp
 
 Vdd    VDD  0   {vdd}
 xphoto pd_k IN  prbs7_source imean={imean} ipp={ipp} rate={rate} edge=100p

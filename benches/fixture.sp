@@ -30,11 +30,10 @@ Rlevel1   lvl1_s LOS_LEVEL1 1k
 Vlevel0   lvl0_s 0      {level0*vdd}
 Rlevel0   lvl0_s LOS_LEVEL0 1k
 
-* co-simulation of los_ctrl
-* In .op and .ac the logic's outputs keep their initial low level, which is
-* acquisition. track_forced=1 holds the track bridge high instead, so an AC
-* bench reaches tracking through the same kit inverters.
-.model los_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/los_ctrl.vvp"]
+* bridges of the logic
+* The deck includes the view of los_ctrl itself, logic_running.sp or
+* logic_held.sp. track_forced=1 holds the track bridge high, so an AC bench
+* reaches tracking through the same kit inverters.
 .model logic_in  adc_bridge in_low={0.5*vdd-1m} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model track_out dac_bridge out_low={track_forced*vdd} out_high={vdd} t_rise=100p t_fall=100p

@@ -5,6 +5,7 @@
 .param swing=200u period=4n
 .include ../build/spice/krait_rx.spice
 .include fixture.sp
+.include logic_running.sp
 
 * full swing from the mean: 0 to 200 uA, which switches la1 fully
 Vdd    VDD  0   {vdd}

@@ -11,6 +11,7 @@
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/los.inc
 .include fixture.sp
+.include logic_running.sp
 
 * logic running with squelch enabled
 .param clock_start=3n released=1 squelch_enable=1

@@ -12,6 +12,7 @@
 .param imean=100u
 .include model_cells.spice
 .include fixture.sp
+.include logic_held.sp
 
 Vdd    VDD  0   {vdd}
 Iphoto pd_k IN  DC {imean} AC 1

@@ -8,6 +8,7 @@
 .param vinj_filt_p=0 iinj_filt_p=0 vinj_filt_n=0 iinj_filt_n=0
 .include loop_cells.spice
 .include fixture.sp
+.include logic_held.sp
 
 Vdd    VDD  0   {vdd}
 Iphoto pd_k IN  DC {imean}

@@ -4,6 +4,7 @@
 .param imean=100u
 .include ../build/spice/krait_rx.spice
 .include fixture.sp
+.include logic_held.sp
 
 Vdd   VDD  0   DC {vdd} AC 10m
 Iphoto pd_k IN DC {imean} AC 0

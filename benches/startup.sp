@@ -7,6 +7,7 @@
 .csparam ramp={ramp}
 .include ../build/spice/krait_rx.spice
 .include fixture.sp
+.include logic_running.sp
 
 Vdd    VDD  0   PWL(0 0 {ramp} {vdd})
 Iphoto pd_k IN  DC {imean}

@@ -7,6 +7,7 @@
 .param vinj_in=0 iinj_in=0 vinj_inb=0 iinj_inb=0
 .include loop_cells.spice
 .include fixture.sp
+.include logic_held.sp
 
 Vdd    VDD  0   {vdd}
 Iphoto pd_k IN  DC {imean}

@@ -19,6 +19,7 @@
 .include ../build/stim/track15_worst.inc
 .include ../build/stim/track15_seed.inc
 .include fixture.sp
+.include logic_running.sp
 
 * logic running, squelch disabled
 .param clock_start=3n released=1

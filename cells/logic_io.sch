@@ -99,15 +99,16 @@ C {adc_bridge.sym} 1200 -160 0 0 {name=Adet_hi adc_bridge_model=logic_in}
 C {lab_pin.sym} 1170 -160 0 0 {name=l57 lab=DET_HI}
 C {lab_pin.sym} 1230 -160 0 1 {name=l58 lab=det_hi_d}
 T {Logic} -420 140 0 0 0.4 0.4 {}
-C {los_ctrl.sym} 0 300 0 0 {name=Alogic model=los_ctrl_cosim}
-C {lab_pin.sym} -80 260 0 0 {name=l59 lab=clk_d}
-C {lab_pin.sym} -80 280 0 0 {name=l60 lab=rst_n_d}
-C {lab_pin.sym} -80 300 0 0 {name=l61 lab=sq_en_d}
-C {lab_pin.sym} -80 320 0 0 {name=l62 lab=det_lo_d}
-C {lab_pin.sym} -80 340 0 0 {name=l63 lab=det_hi_d}
-C {lab_pin.sym} 80 280 0 1 {name=l64 lab=los_d}
-C {lab_pin.sym} 80 300 0 1 {name=l65 lab=sq_d}
-C {lab_pin.sym} 80 320 0 1 {name=l66 lab=track_d}
+C {los_ctrl.sym} 0 300 0 0 {name=xcore}
+C {lab_pin.sym} -80 260 0 0 {name=l301 lab=clk_d}
+C {lab_pin.sym} -80 280 0 0 {name=l302 lab=rst_n_d}
+C {lab_pin.sym} -80 300 0 0 {name=l303 lab=sq_en_d}
+C {lab_pin.sym} -80 320 0 0 {name=l304 lab=det_lo_d}
+C {lab_pin.sym} -80 340 0 0 {name=l305 lab=det_hi_d}
+C {lab_pin.sym} 80 280 0 1 {name=l306 lab=los_d}
+C {lab_pin.sym} 80 300 0 1 {name=l307 lab=sq_d}
+C {lab_pin.sym} 80 320 0 1 {name=l308 lab=track_d}
+T {The bench includes the view of los_ctrl, Icarus by d_cosim or the reset levels} 100 360 0 0 0.2 0.2 {}
 T {Output buffers} -420 560 0 0 0.4 0.4 {}
 C {dac_bridge.sym} -300 760 0 0 {name=Alos dac_bridge_model=logic_out}
 C {lab_pin.sym} -330 760 0 0 {name=l67 lab=los_d}

@@ -54,6 +54,29 @@ proc loopbench::subckt {lines name} {
     return {}
 }
 
+# Subckts of the top netlist that signoff does not supply, such as the logic's
+# bridges, which are not a listed cell
+proc loopbench::unlisted {lines cells} {
+    set listed {}
+    foreach line $cells {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $tokens 0]] eq ".subckt"} {
+            lappend listed [string tolower [lindex $tokens 1]]
+        }
+    }
+    set body {}
+    foreach line $lines {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $tokens 0]] eq ".subckt"} {
+            set name [string tolower [lindex $tokens 1]]
+            if {$name ne "krait_rx" && $name ni $listed} {
+                lappend body {*}[subckt $lines $name]
+            }
+        }
+    }
+    return $body
+}
+
 # ---------------------------------------------------------------------------
 # Break
 # ---------------------------------------------------------------------------
@@ -104,13 +127,17 @@ proc loopbench::break_gates {lines cell nets} {
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
-# The fixture names the logic's build as $ROOT/..., which signoff resolves in
-# plain decks only. A command bench starts in the project's root.
+# The fixture and the logic's two views, which a deck includes beside it. The
+# running view names the logic's build as $ROOT/..., which signoff resolves
+# in plain decks only, and a command bench starts in the project's root.
 proc loopbench::copy_fixture {path dir} {
-    set text [string map [list {$ROOT} [pwd]] [read_file $path]]
-    set channel [open [file join $dir fixture.sp] w]
-    puts -nonewline $channel $text
-    close $channel
+    foreach name {fixture.sp logic_held.sp logic_running.sp} {
+        set source [file join [file dirname $path] $name]
+        set text [string map [list {$ROOT} [pwd]] [read_file $source]]
+        set channel [open [file join $dir $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
 }
 
 proc loopbench::read_file {path} {
@@ -139,14 +166,15 @@ proc loopbench::main {argv} {
     if {[llength [subckt $cells $cell]] == 0} {
         error "cell $cell is not in $::env(SIGNOFF_NETLIST)"
     }
-    set top [subckt [join_lines [read_file build/spice/krait_rx.spice]] krait_rx]
+    set netlist [join_lines [read_file build/spice/krait_rx.spice]]
+    set top [subckt $netlist krait_rx]
     if {[llength $top] == 0} {
         error "krait_rx is not in build/spice/krait_rx.spice"
     }
     set broken [break_gates $cells $cell $nets]
 
     set channel [open [file join $dir loop_cells.spice] w]
-    puts $channel [join [concat $broken $top] \n]
+    puts $channel [join [concat $broken [unlisted $netlist $cells] $top] \n]
     close $channel
     copy_fixture [file join [file dirname $deck] fixture.sp] $dir
 

@@ -201,11 +201,13 @@ proc modelbench::main {} {
 
     # block runs
     set cells [loopbench::join_lines [loopbench::read_file $::env(SIGNOFF_NETLIST)]]
-    set top [loopbench::subckt [loopbench::join_lines [loopbench::read_file build/spice/krait_rx.spice]] krait_rx]
+    set netlist [loopbench::join_lines [loopbench::read_file build/spice/krait_rx.spice]]
+    set top [loopbench::subckt $netlist krait_rx]
     if {[llength $top] == 0} {
         error "krait_rx is not in build/spice/krait_rx.spice"
     }
-    write_file [file join $dir model_cells.spice] [join [concat $cells [break_inputs $top]] \n]
+    write_file [file join $dir model_cells.spice] \
+        [join [concat $cells [loopbench::unlisted $netlist $cells] [break_inputs $top]] \n]
     loopbench::copy_fixture benches/fixture.sp $dir
     write_deck benches/model_blocks.sp [file join $dir model_blocks.sp]
     set log [run_ngspice $dir model_blocks.sp]
