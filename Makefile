@@ -63,7 +63,7 @@ build/stim/step_up.inc: scripts/pattern.tcl scripts/prbs7.tcl
 
 build/stim/step_down.inc: scripts/pattern.tcl scripts/prbs7.tcl
 	@mkdir -p build/stim
-	$(PATTERN) -out $@ -name step_down_source -bits 2800 -segments "0 imean ipp 2000 0 0" \
+	$(PATTERN) -out $@ -name step_down_source -bits 2200 -segments "0 imean ipp 1600 0 0" \
 	  -parameters "imean=200u ipp=20u $(SOURCE_DEFAULTS)"
 
 build/stim/track15_worst.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile

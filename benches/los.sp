@@ -1,7 +1,10 @@
 * ---------------------------------------------------------------------------
 * los.sp   Loss of signal, squelch and release in one run
 * ---------------------------------------------------------------------------
-.param imean=100u ipp=16u ipp_after=4u rate=1e9
+* After the loss the signal falls to 4 uA p-p at a low mean and to no
+* modulation at a high one, so that one run a mean covers both.
+.param imean=10u ipp=16u rate=1e9
+.param ipp_after={imean < 100u ? 4u : 0}
 .param signal_bits=500 stop_bits=1000
 .csparam rate={rate}
 .csparam loss={signal_bits/rate}

@@ -2,7 +2,7 @@
 * step_down.sp   Light lost while tracking: LOS and return to acquisition
 * ---------------------------------------------------------------------------
 .param imean=200u ipp=20u rate=1e9
-.param light_bits=2000 stop_bits=2800
+.param light_bits=1600 stop_bits=2200
 .csparam step={light_bits/rate}
 .csparam stop={stop_bits/rate}
 .csparam vsup={vdd}
@@ -33,8 +33,8 @@ else
   let los_us = (los_rise - $&step) * 1e6
   echo "step_los_us = $&los_us"
   meas tran track_off when v(xdut.track)=$&half fall=1 from=$&step
-  let acquire_us = (track_off - $&step) * 1e6
-  echo "step_acquire_us = $&acquire_us"
+  let lag_ns = (track_off - los_rise) * 1e9
+  echo "acquire_lag_ns = $&lag_ns"
 end
 .endc
 .end
