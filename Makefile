@@ -16,7 +16,7 @@ all: eye
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-netlist: $(SPICE) build/stim/prbs7.inc
+netlist: $(SPICE) build/stim/prbs7.inc build/stim/prbs7_long.inc
 
 # xschem's exit code is no error flag: the complete top netlist came out with
 # code 10. The netlist itself is checked instead.
@@ -33,6 +33,11 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 build/stim/prbs7.inc: scripts/prbs7.tcl
 	@mkdir -p build/stim
 	$(TCLSH) scripts/prbs7.tcl -out $@
+
+# 1500 measured bits for the mode change bench
+build/stim/prbs7_long.inc: scripts/prbs7.tcl
+	@mkdir -p build/stim
+	$(TCLSH) scripts/prbs7.tcl -out $@ -preamble 16 -extra 1377
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -89,7 +94,7 @@ plots: netlist doc/plots/tia_layout.png
 # ---------------------------------------------------------------------------
 CROSSING_CORNERS := tt slow cold fast fast_hot slow_rclow cold_rclow fast_hot_rchigh \
                     ss_rclow_hivdd ff_rchigh_cold ff_rchigh_hivdd sf_cold fs_cold
-CROSSING_BENCHES := tia_ac chain_ac eye noise psr headroom tia_loop dcc_loop osc_loop startup model
+CROSSING_BENCHES := tia_ac chain_ac eye noise psr headroom tia_loop dcc_loop osc_loop startup imon model
 
 # One bench at one corner a call, one core a call, four calls at once. A call
 # that misses a row exits 1 and still leaves its table, which crossings.tcl
