@@ -67,7 +67,7 @@ C {sky130_fd_pr/res_high_po.sym} 1040 -700 0 0 {name=R5 W=0.35 L=4000 model=res_
 C {lab_pin.sym} 1040 -730 0 1 {name=l101 lab=mid_p}
 C {lab_pin.sym} 1040 -670 0 1 {name=l102 lab=filt_p}
 C {lab_pin.sym} 1020 -700 0 0 {name=l103 lab=VSS}
-T {8 times R1, so the filter pole falls ninefold at the same gain} 1080 -660 0 0 0.2 0.2 {}
+T {8 times R1, so the filter pole falls about ninefold at the same gain (8.5 in unity-gain frequency, with the preamplifier load in series)} 1080 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=R6 W=0.35 L=4000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -730 0 1 {name=l104 lab=mid_n}
 C {lab_pin.sym} 1500 -670 0 1 {name=l105 lab=filt_n}
