@@ -76,7 +76,7 @@ C {lab_pin.sym} 1160 -810 0 1 {name=l121 lab=s_m1}
 C {lab_pin.sym} 1120 -780 0 0 {name=l122 lab=ota_d}
 C {lab_pin.sym} 1160 -750 0 1 {name=l123 lab=ota_d}
 C {lab_pin.sym} 1160 -780 0 1 {name=l124 lab=VDD}
-T {lvt keeps ota_d above 0.75 V at cold. 24 um2 with the resistors gives about 0.5 mV at the input in either mode} 1200 -760 0 0 0.2 0.2 {}
+T {lvt keeps ota_d above 0.75 V at cold. 24 um2 with the resistors gives about 0.7 mV at the input in either mode} 1200 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -780 0 0 {name=M2 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -810 0 1 {name=l125 lab=s_m2}
 C {lab_pin.sym} 1580 -780 0 0 {name=l126 lab=ota_d}
