@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # Makefile   Netlists, unit tests and sign-off of krait-rx
 # ---------------------------------------------------------------------------
-CELLS    := tia dcc la_stage osc drv bias imon logic_io krait_rx
+CELLS    := tia dcc la_stage osc drv bias imon sigdet logic_io krait_rx
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))

@@ -29,6 +29,7 @@ tran 2p $&stop 0 20p
 
 let half = $&vsup / 2
 let out = v(outp) - v(outn)
+let held = v(outn) - v(outp)
 
 * LOS clears and stays low until the loss
 meas tran los_clear when v(los)=$&half fall=last from=0 to=$&loss
@@ -46,14 +47,16 @@ meas tran los_rise when v(los)=$&half rise=1 from=$&loss
 let set_us = (los_rise - $&loss) * 1e6
 echo "los_set_us = $&set_us"
 
-* squelched output, OUTP held low while sq is high, 2 ns after sq settles
+* squelched output, OUTP held low while sq is high, from 2 ns after sq rises
+* to 2 ns before it falls
 meas tran sq_on when v(xdut.sq)=$&half rise=1
 meas tran sq_off when v(xdut.sq)=$&half fall=1
 let first_from = sq_on + 2n
-meas tran first_least min v(outn,outp) from=$&first_from to=$&sq_off
+let first_to = sq_off - 2n
+meas tran first_least min held from=$&first_from to=$&first_to
 meas tran sq_again when v(xdut.sq)=$&half rise=1 from=$&loss
 let second_from = sq_again + 2n
-meas tran second_least min v(outn,outp) from=$&second_from to=$&stop
+meas tran second_least min held from=$&second_from to=$&stop
 let squelch = min(first_least, second_least) * 1e3
 echo "squelch_mv = $&squelch"
 

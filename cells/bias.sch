@@ -118,6 +118,12 @@ C {lab_pin.sym} 820 1020 0 0 {name=l122 lab=pref}
 C {lab_pin.sym} 860 1050 0 1 {name=l123 lab=ibn_imon}
 C {lab_pin.sym} 860 1020 0 1 {name=l124 lab=VDD}
 T {2 uA to the imon amplifier} 880 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1020 0 0 {name=MP10 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 1280 990 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 1240 1020 0 0 {name=l126 lab=pref}
+C {lab_pin.sym} 1280 1050 0 1 {name=l127 lab=ibn_sigdet}
+C {lab_pin.sym} 1280 1020 0 1 {name=l128 lab=VDD}
+T {20 uA to the signal detector} 1300 1025 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p61 lab=IBIAS}
 C {iopin.sym} -400 40 0 0 {name=p62 lab=ibn_tia_sink}
 C {iopin.sym} -400 80 0 0 {name=p63 lab=ibp_tia}
@@ -134,5 +140,6 @@ C {iopin.sym} -400 480 0 0 {name=p85 lab=ibp_la4}
 C {iopin.sym} -400 520 0 0 {name=p72 lab=ibn_osc}
 C {iopin.sym} -400 560 0 0 {name=p73 lab=ibn_drv}
 C {iopin.sym} -400 680 0 0 {name=p76 lab=ibn_imon}
+C {iopin.sym} -400 720 0 0 {name=p77 lab=ibn_sigdet}
 C {iopin.sym} -400 600 0 0 {name=p74 lab=VDD}
 C {iopin.sym} -400 640 0 0 {name=p75 lab=VSS}

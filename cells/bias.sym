@@ -23,8 +23,9 @@ B 5 97.5 107.5 102.5 112.5 {name=ibp_la4 dir=inout}
 B 5 97.5 127.5 102.5 132.5 {name=ibn_osc dir=inout}
 B 5 97.5 147.5 102.5 152.5 {name=ibn_drv dir=inout}
 B 5 97.5 167.5 102.5 172.5 {name=ibn_imon dir=inout}
+B 5 97.5 187.5 102.5 192.5 {name=ibn_sigdet dir=inout}
 B 5 -42.5 -152.5 -37.5 -147.5 {name=VDD dir=inout}
-B 5 -42.5 207.5 -37.5 212.5 {name=VSS dir=inout}
+B 5 -42.5 227.5 -37.5 232.5 {name=VSS dir=inout}
 L 4 -100 -110 -80 -110 {}
 T {IBIAS} -75 -116 0 0 0.15 0.15 {}
 L 4 80 -110 100 -110 {}
@@ -57,10 +58,12 @@ L 4 80 150 100 150 {}
 T {ibn_drv} 75 144 0 1 0.15 0.15 {}
 L 4 80 170 100 170 {}
 T {ibn_imon} 75 164 0 1 0.15 0.15 {}
+L 4 80 190 100 190 {}
+T {ibn_sigdet} 75 184 0 1 0.15 0.15 {}
 L 4 -40 -150 -40 -130 {}
 T {VDD} -37 -128 0 0 0.15 0.15 {}
-L 4 -40 190 -40 210 {}
-T {VSS} -37 172 0 0 0.15 0.15 {}
-P 4 5 -80 -130 80 -130 80 190 -80 190 -80 -130 {}
+L 4 -40 210 -40 230 {}
+T {VSS} -37 192 0 0 0.15 0.15 {}
+P 4 5 -80 -130 80 -130 80 210 -80 210 -80 -130 {}
 T {@symname} -30 -8 0 0 0.25 0.25 {}
-T {@name} -30 215 0 0 0.2 0.2 {}
+T {@name} -30 235 0 0 0.2 0.2 {}

@@ -70,13 +70,13 @@ C {lab_pin.sym} 1100 370 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 1100 430 0 1 {name=l30 lab=VSS}
 T {wire estimate} 1130 395 0 0 0.2 0.2 {}
 T {Squelch} 700 -260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=M6 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=M6 L=0.15 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l31 lab=OUTP}
 C {lab_pin.sym} 780 -100 0 0 {name=l32 lab=SQ}
 C {lab_pin.sym} 820 -70 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 820 -100 0 1 {name=l34 lab=VSS}
 T {Gate at VDD lifts the tail above the pair's off level and takes all 10 mA, so OUTP sits low} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=M7 L=0.15 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=M7 L=0.15 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l35 lab=OUTN}
 C {lab_pin.sym} 1180 -100 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 1220 -70 0 1 {name=l37 lab=tail}

@@ -95,8 +95,9 @@ C {lab_pin.sym} 500.0 910.0 0 1 {name=l106 lab=ibp_la4}
 C {lab_pin.sym} 500.0 930.0 0 1 {name=l65 lab=ibn_osc}
 C {lab_pin.sym} 500.0 950.0 0 1 {name=l66 lab=ibn_drv}
 C {lab_pin.sym} 360.0 650.0 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 360.0 1010.0 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 360.0 1030.0 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 500.0 970.0 0 1 {name=l230 lab=ibn_imon}
+C {lab_pin.sym} 500.0 990.0 0 1 {name=l240 lab=ibn_sigdet}
 C {devices/capa.sym} 2000 400 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 2000 370 0 1 {name=l69 lab=tia_p}
 C {lab_pin.sym} 2000 430 0 1 {name=l70 lab=VSS}
@@ -170,8 +171,8 @@ C {logic_io.sym} 1200 800 0 0 {name=xlogic}
 C {lab_pin.sym} 1120 740 0 0 {name=l112 lab=CLK}
 C {lab_pin.sym} 1120 760 0 0 {name=l113 lab=RST_N}
 C {lab_pin.sym} 1120 780 0 0 {name=l114 lab=SQ_EN}
-C {lab_pin.sym} 1120 800 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 1120 820 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 1120 800 0 0 {name=l115 lab=det_lo}
+C {lab_pin.sym} 1120 820 0 0 {name=l116 lab=det_hi}
 C {lab_pin.sym} 1280 740 0 1 {name=l117 lab=LOS}
 C {lab_pin.sym} 1280 760 0 1 {name=l118 lab=sq}
 C {lab_pin.sym} 1280 780 0 1 {name=l119 lab=sq_b}
@@ -186,3 +187,25 @@ C {ipin.sym} -400 360 0 0 {name=p100 lab=LOS_LEVEL1}
 C {ipin.sym} -400 400 0 0 {name=p101 lab=LOS_LEVEL0}
 C {opin.sym} -400 440 0 0 {name=p102 lab=LOS}
 C {opin.sym} -400 480 0 0 {name=p103 lab=IMON}
+C {sigdet.sym} 2000 800 0 0 {name=xsigdet}
+C {lab_pin.sym} 1920 760 0 0 {name=l241 lab=la2_p}
+C {lab_pin.sym} 1920 780 0 0 {name=l242 lab=la2_n}
+C {lab_pin.sym} 1920 800 0 0 {name=l243 lab=LOS_LEVEL1}
+C {lab_pin.sym} 1920 820 0 0 {name=l244 lab=LOS_LEVEL0}
+C {lab_pin.sym} 1920 840 0 0 {name=l245 lab=ibn_sigdet}
+C {lab_pin.sym} 2080 760 0 1 {name=l246 lab=det_lo}
+C {lab_pin.sym} 2080 780 0 1 {name=l247 lab=det_hi}
+C {lab_pin.sym} 1980 720 0 0 {name=l248 lab=VDD}
+C {lab_pin.sym} 1980 880 0 0 {name=l249 lab=VSS}
+C {devices/capa.sym} 2840 560 0 0 {name=Cw14 m=1 value=5f}
+C {lab_pin.sym} 2840 530 0 1 {name=l250 lab=la2_p}
+C {lab_pin.sym} 2840 590 0 1 {name=l251 lab=VSS}
+T {route from la2 to the signal detector} 2870 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2960 560 0 0 {name=Cw15 m=1 value=5f}
+C {lab_pin.sym} 2960 530 0 1 {name=l252 lab=la2_n}
+C {lab_pin.sym} 2960 590 0 1 {name=l253 lab=VSS}
+T {route from la2 to the signal detector} 2990 565 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2840 720 0 0 {name=Cw16 m=1 value=10f}
+C {lab_pin.sym} 2840 690 0 1 {name=l254 lab=sink_g}
+C {lab_pin.sym} 2840 750 0 1 {name=l255 lab=VSS}
+T {route from the sink gate to the monitor's copies} 2870 725 0 0 0.2 0.2 {}
