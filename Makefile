@@ -182,3 +182,20 @@ $(MODEL_FIT)/spec/model/tt/model_params.txt:
 model-eye: $(MODEL_PARAMS)
 	@test -f "$(MODEL_PARAMS)" || { echo "model-eye: parameter file $(MODEL_PARAMS) does not exist"; exit 1; }
 	$(TCLSH) scripts/model_eye.tcl $(MODEL_PARAMS) doc/model_eye.md $(MODEL_RUNS)
+
+# Model against transistor jitter on the 600 bits after the seed of 2^15-1,
+# in acquisition and in tracking, at both means: four tracking runs of about
+# 5 minutes, the model bench at each mean for the fit, and four model runs.
+# The record is written even when the agreement fails, and the target then
+# exits 1.
+MODEL_JITTER_RUNS := build/model_jitter
+MODEL_JITTER_J    ?= 2
+
+.PHONY: model-jitter
+model-jitter: netlist layout
+	signoff sim signoff/krait_rx.toml tracking --corner tt --samples 0 --at imean=10u,200u \
+	  --at seed_window=1 --at released=0 --at track_forced=0,1 -j $(MODEL_JITTER_J) \
+	  --out $(MODEL_JITTER_RUNS)/transistors
+	signoff sim signoff/krait_rx.toml model --corner tt --samples 0 --at imean=10u,200u \
+	  -j $(MODEL_JITTER_J) --out $(MODEL_JITTER_RUNS)/fit
+	$(TCLSH) scripts/model_jitter.tcl $(MODEL_JITTER_RUNS) doc/model_jitter.md

@@ -8,8 +8,11 @@
 * every break closed. One block is driven at a time and keeps its own load,
 * and Vsweep inside krait_rx adds a differential DC step to every source.
 * The breaks are switched with alter, because each reset after alterparam
-* parses the whole netlist again, which takes seconds here.
+* parses the whole netlist again, which takes seconds here. With
+* track_forced=1 the deck runs the TIA and la1 alone, from 1 kHz, for the
+* loops' tracking corners.
 .param imean=100u
+.csparam blocks_track={track_forced}
 .include model_cells.spice
 .include fixture.sp
 .include logic_held.sp
@@ -45,7 +48,11 @@ alter v.xdut.vdrive_drv_p dc = $&v1
 alter v.xdut.vdrive_drv_n dc = $&v2
 
 * TIA, photocurrent in, loaded by la1
-ac dec 40 10k 20g
+if $&blocks_track > 0
+  ac dec 40 1k 20g
+else
+  ac dec 40 10k 20g
+end
 let h = v(xdut.tia_p) - v(xdut.tia_n)
 let h_re = real(h)
 let h_im = imag(h)
@@ -59,11 +66,18 @@ alter r.xdut.rdrive_la1_p = 1m
 alter r.xdut.rdrive_la1_n = 1m
 alter v.xdut.vdrive_la1_p acmag = 0.5
 alter v.xdut.vdrive_la1_n acmag = 0.5
-ac dec 40 10k 20g
+if $&blocks_track > 0
+  ac dec 40 1k 20g
+else
+  ac dec 40 10k 20g
+end
 let h = (v(xdut.la1_p) - v(xdut.la1_n)) / (v(xdut.la1_in_p) - v(xdut.la1_in_n))
 let h_re = real(h)
 let h_im = imag(h)
 wrdata block_la1.txt h_re h_im
+
+* the rest in acquisition only
+if $&blocks_track < 1
 
 * The offset loop would pull la1's DC transfer back, so la2's break opens
 * for the sweep, with la2's input held at the operating point.
@@ -73,7 +87,7 @@ alter r.xdut.rdrive_la2_p = 1m
 alter r.xdut.rdrive_la2_n = 1m
 alter e.xdut.edrive_la2_p gain = 0
 alter e.xdut.edrive_la2_n gain = 0
-dc v.xdut.vsweep -0.6 0.6 0.04
+dc v.xdut.vsweep -0.6 0.6 0.01
 let transfer = v(xdut.la1_p) - v(xdut.la1_n)
 wrdata dc_la1.txt transfer
 
@@ -97,7 +111,7 @@ let h = (v(xdut.la2_p) - v(xdut.la2_n)) / (v(xdut.la2_in_p) - v(xdut.la2_in_n))
 let h_re = real(h)
 let h_im = imag(h)
 wrdata block_la2.txt h_re h_im
-dc v.xdut.vsweep -0.6 0.6 0.04
+dc v.xdut.vsweep -0.6 0.6 0.01
 let transfer = v(xdut.la2_p) - v(xdut.la2_n)
 wrdata dc_la2.txt transfer
 
@@ -119,7 +133,7 @@ let h = (v(xdut.la3_p) - v(xdut.la3_n)) / (v(xdut.la3_in_p) - v(xdut.la3_in_n))
 let h_re = real(h)
 let h_im = imag(h)
 wrdata block_la3.txt h_re h_im
-dc v.xdut.vsweep -0.6 0.6 0.04
+dc v.xdut.vsweep -0.6 0.6 0.01
 let transfer = v(xdut.la3_p) - v(xdut.la3_n)
 wrdata dc_la3.txt transfer
 
@@ -141,7 +155,7 @@ let h = (v(xdut.la4_p) - v(xdut.la4_n)) / (v(xdut.la4_in_p) - v(xdut.la4_in_n))
 let h_re = real(h)
 let h_im = imag(h)
 wrdata block_la4.txt h_re h_im
-dc v.xdut.vsweep -0.6 0.6 0.04
+dc v.xdut.vsweep -0.6 0.6 0.01
 let transfer = v(xdut.la4_p) - v(xdut.la4_n)
 wrdata dc_la4.txt transfer
 
@@ -163,9 +177,10 @@ let h = (v(outp) - v(outn)) / (v(xdut.drv_in_p) - v(xdut.drv_in_n))
 let h_re = real(h)
 let h_im = imag(h)
 wrdata block_drv.txt h_re h_im
-dc v.xdut.vsweep -0.6 0.6 0.04
+dc v.xdut.vsweep -0.6 0.6 0.01
 let transfer = v(outp) - v(outn)
 wrdata dc_drv.txt transfer
+end
 echo "model_blocks = done"
 .endc
 .end

@@ -3,14 +3,20 @@
 // -----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-// out = SWING_V tanh(linear / SWING_V), linear = GAIN H(s) in
+// out = SWING_V tanh(u (1 + SHAPE_NUM u^2) / (1 + SHAPE_DEN u^2)),
+// u = linear / SWING_V, linear = GAIN H(s) in. The stage's gain rises with
+// the signal before it limits, because the load of the side that turns off
+// carries less current, and SHAPE_NUM and SHAPE_DEN follow that from the
+// stage's own DC transfer. Both at zero give a plain tanh.
 module la_stage #(
     parameter real GAIN    = 1.0,
     parameter real FZ_HZ   = 0.0,
     parameter real F0_HZ   = 1.0e9,
     parameter real Q       = 0.707,
-    parameter real SWING_V = 0.3,
-    parameter real STEP_S  = 1.0e-12
+    parameter real SWING_V   = 0.3,
+    parameter real SHAPE_NUM = 0.0,
+    parameter real SHAPE_DEN = 0.0,
+    parameter real STEP_S    = 1.0e-12
 ) (
     input  logic clock,
     input  real  in,
@@ -19,8 +25,9 @@ module la_stage #(
     real linear;
 
     initial
-        if (SWING_V <= 0.0)
-            $fatal(1, "%m: SWING_V (%g) must be positive", SWING_V);
+        if (SWING_V <= 0.0 || SHAPE_NUM < 0.0 || SHAPE_DEN < 0.0)
+            $fatal(1, "%m: SWING_V (%g) must be positive and the shape (%g, %g) not negative",
+                   SWING_V, SHAPE_NUM, SHAPE_DEN);
 
     second_order #(
         .GAIN(GAIN), .FZ_HZ(FZ_HZ), .F0_HZ(F0_HZ), .Q(Q), .STEP_S(STEP_S)
@@ -28,5 +35,7 @@ module la_stage #(
         .clock(clock), .in(in), .out(linear)
     );
 
-    assign out = SWING_V * $tanh(linear / SWING_V);
+    real u;
+    assign u   = linear / SWING_V;
+    assign out = SWING_V * $tanh(u * (1.0 + SHAPE_NUM * u * u) / (1.0 + SHAPE_DEN * u * u));
 endmodule

@@ -18,9 +18,11 @@ module sweep_tb;
     parameter integer SETTLE_PS   = 4000;
     parameter integer MEASURE_PS  = 1000;
 
-    localparam real PI = 3.14159265358979323846;
+    localparam real    PI      = 3.14159265358979323846;
+    localparam integer STEP_PS = 1;
 
     logic clock = 1'b0;
+    logic track = 1'b0;
     real  photocurrent = IMEAN_A;
     real  out;
 

@@ -12,8 +12,8 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 namespace eval logicbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable default_params model/model_params_tt.txt
-    variable logic_names {dcc_track_corner_hz osc_track_corner_hz sigdet_coupling_hz
-                          sigdet_filter_hz sigdet_assert_v sigdet_deassert_v}
+    variable logic_names {sigdet_coupling_hz sigdet_filter_hz sigdet_assert_v
+                          sigdet_deassert_v}
 }
 
 # -----------------------------------------------------------------------------

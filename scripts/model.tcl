@@ -13,15 +13,16 @@ namespace eval model {
     # Parameter file names, in file order
     variable names {tia_zt_ohm tia_fz_hz tia_f0_hz tia_q}
     foreach stage {la1 la2 la3 la4 drv} {
-        foreach field {gain fz_hz f0_hz q swing_v} {
+        foreach field {gain fz_hz f0_hz q swing_v shape_num shape_den} {
             lappend names ${stage}_$field
         }
     }
-    lappend names dcc_corner_hz osc_corner_hz
+    lappend names dcc_corner_hz osc_corner_hz dcc_track_corner_hz osc_track_corner_hz \
+        dcc_filter_hz dcc_track_filter_hz osc_loop_gain
     unset stage field
 
     variable eye_keys {period_ps eye_mv bit_errors bits phase_ps latency_bits
-                       offset_min_mv offset_max_mv}
+                       offset_min_mv offset_max_mv jitter_ui crossings}
 }
 
 # -----------------------------------------------------------------------------
@@ -42,9 +43,14 @@ proc model::read_text {path} {
 proc model::range_fault {name value} {
     switch -glob -- $name {
         *_fz_hz   {return ""}
-        *_corner_hz {
+        *_corner_hz - *_filter_hz - *_shape_* {
             if {$value < 0} {
                 return "must not be negative"
+            }
+        }
+        osc_loop_gain {
+            if {$value <= sqrt(2.0) - 1.0} {
+                return "must exceed sqrt(2) - 1"
             }
         }
         default {
@@ -295,7 +301,13 @@ proc model::bandwidth {table} {
 # Eye
 # -----------------------------------------------------------------------------
 
-proc model::eye {params pattern bits period dir {imean ""}} {
+# Options: preamble (bits ahead of the measured ones), offset (first bit of
+# the sequence, negative counting back from the seed), track (0 or 1, the
+# loops' mode from the start), run_bits and run_after (a run of ones put in
+# after that many bits), step_ps (the time step), crossings (a file for the
+# crossings' positions in bits), wave (a file for the output at every step)
+# and trace (a file for the chain's inner signals every trace_ps).
+proc model::eye {params pattern bits period dir {imean ""} {options {}}} {
     variable default_imean
     variable eye_keys
     if {$imean eq ""} {
@@ -309,9 +321,48 @@ proc model::eye {params pattern bits period dir {imean ""}} {
     if {![is_number $imean]} {
         error "mean photocurrent \"$imean\" is not a number"
     }
+    if {[catch {dict size $options}]} {
+        error "eye options are not a dict"
+    }
+    set extra [dict create imean_a $imean]
+    set arguments [list +pattern=$pattern +period_ps=$period +bits=$bits]
+    dict for {name value} $options {
+        switch -- $name {
+            preamble {
+                check_count preamble $value 4
+                dict set extra preamble_bits $value
+            }
+            step_ps {
+                check_count "time step" $value 1
+                dict set extra step_ps $value
+            }
+            offset {
+                if {![string is entier -strict $value]} {
+                    error "offset \"$value\" is not an integer"
+                }
+                lappend arguments +offset=[pattern::normal_offset $pattern $value]
+            }
+            run_bits - run_after {
+                check_count [string map {_ " "} $name] $value 0
+                lappend arguments +$name=$value
+            }
+            track {
+                if {$value ni {0 1}} {
+                    error "track \"$value\" is not 0 or 1"
+                }
+                lappend arguments +track=$value
+            }
+            crossings - wave - trace - trace_ps {
+                lappend arguments +$name=$value
+            }
+            default {
+                error "unknown eye option \"$name\""
+            }
+        }
+    }
 
-    set vvp [compile eye_tb $params $dir [dict create imean_a $imean]]
-    set output [run $vvp +pattern=$pattern +period_ps=$period +bits=$bits]
+    set vvp [compile eye_tb $params $dir $extra]
+    set output [run $vvp {*}$arguments]
 
     set figures {}
     foreach line [split $output \n] {
@@ -334,4 +385,101 @@ proc model::eye {params pattern bits period dir {imean ""}} {
                not $bits of $period ps"
     }
     return $figures
+}
+
+# -----------------------------------------------------------------------------
+# Jitter over windows
+# -----------------------------------------------------------------------------
+
+# Positions of the crossings in bits, one a line as eye_tb writes them
+proc model::read_crossings {path} {
+    if {[catch {eye::read_text $path} text]} {
+        error "crossing file $text"
+    }
+    set positions {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![is_number $line]} {
+            error "$path line $line_number is not a position: [string range $line 0 59]"
+        }
+        if {[llength $positions] && $line <= [lindex $positions end]} {
+            error "$path line $line_number: position $line does not increase"
+        }
+        lappend positions [expr {double($line)}]
+    }
+    return $positions
+}
+
+# Jitter of every window of LENGTH bits whose first bit lies from FIRST to
+# LAST, taken as scripts/eye.tcl takes it: the spread of the crossings
+# between the sampling instants of the bit before the window and of its
+# last bit, the instant of bit j being j + DELAY. Returns {bit jitter} of
+# the first window whose jitter is worst.
+#
+# When every crossing's phase fits in an arc under half a unit interval,
+# the widest gap of any window holds the widest gap of the whole, and a
+# window's spread is its largest less its least phase on a circle cut
+# inside that gap. Otherwise each window is spread on its own.
+proc model::worst_window {positions delay first last length} {
+    foreach {name value least} [list first $first 0 last $last $first length $length 1] {
+        check_count $name $value $least
+    }
+    if {![is_number $delay] || $delay < 0} {
+        error "delay \"$delay\" is not a non-negative number"
+    }
+    if {![llength $positions]} {
+        error "no crossing to measure"
+    }
+
+    set phases [lmap position $positions {expr {$position - floor($position)}}]
+    set whole [eye::spread $phases]
+    set cut ""
+    if {$whole < 0.5} {
+        set sorted [lsort -real $phases]
+        set cut [expr {[lindex $sorted 0] - (1.0 - [lindex $sorted end] + [lindex $sorted 0]) / 2.0}]
+        set previous [lindex $sorted 0]
+        set widest [expr {1.0 + [lindex $sorted 0] - [lindex $sorted end]}]
+        foreach phase [lrange $sorted 1 end] {
+            if {$phase - $previous > $widest} {
+                set widest [expr {$phase - $previous}]
+                set cut [expr {$previous + $widest / 2.0}]
+            }
+            set previous $phase
+        }
+        set phases [lmap phase $phases {expr {$phase - $cut - floor($phase - $cut)}}]
+    }
+
+    set count [llength $positions]
+    set low 0
+    set high 0
+    set worst_bit ""
+    set worst -1.0
+    for {set bit $first} {$bit <= $last} {incr bit} {
+        set from [expr {$bit - 1 + $delay}]
+        set to [expr {$bit + $length - 1 + $delay}]
+        while {$low < $count && [lindex $positions $low] < $from} {
+            incr low
+        }
+        while {$high < $count && [lindex $positions $high] < $to} {
+            incr high
+        }
+        if {$high == $low} {
+            set jitter 1.0
+        } elseif {$cut ne ""} {
+            set window [lrange $phases $low $high-1]
+            set jitter [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+        } else {
+            set jitter [eye::spread [lrange $phases $low $high-1]]
+        }
+        if {$jitter > $worst} {
+            set worst $jitter
+            set worst_bit $bit
+        }
+    }
+    return [list $worst_bit $worst]
 }

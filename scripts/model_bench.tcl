@@ -10,6 +10,18 @@ source [file join $here model.tcl]
 namespace eval modelbench {
     variable blocks       {la1 la2 la3 la4 drv}
     variable default_mean 100e-6
+
+    # Tracking runs. A step of 25 ps was checked against 1 ps on the
+    # 600 bits after the seed of 2^15-1 at tt, in tracking at 100 uA and in
+    # acquisition at 10 uA: the eye moved by 0.0005 mV and the jitter by
+    # 0.0004 UI at most.
+    variable track_step_ps  25
+    variable period_bits    32767
+    variable window_bits    600
+    variable history_bits   1600
+    variable run_bits       72
+    variable run_lead_bits  508
+    variable run_window     {381 580}
 }
 
 # -----------------------------------------------------------------------------
@@ -74,9 +86,9 @@ proc modelbench::write_file {path text} {
 }
 
 # A bench deck with its include of the cells replaced by INCLUDE, when one is
-# given, and the header last so that its corner parameters win over the
-# deck's defaults.
-proc modelbench::write_deck {deck path {include ""}} {
+# given, the EXTRA lines after it, and the header last so that its corner
+# parameters win over the deck's defaults.
+proc modelbench::write_deck {deck path {include ""} {extra {}}} {
     set text [string trimright [loopbench::read_file $deck]]
     set text [regsub {\n\.end\s*$} $text ""]
     if {$include ne ""} {
@@ -86,7 +98,8 @@ proc modelbench::write_deck {deck path {include ""}} {
             error "$deck includes ../build/spice/krait_rx.spice $count times, not once"
         }
     }
-    write_file $path "$text\n.include $::env(SIGNOFF_HEADER)\n.end"
+    write_file $path [join [concat [list $text] $extra \
+                                [list ".include $::env(SIGNOFF_HEADER)" .end]] \n]
 }
 
 proc modelbench::run_ngspice {dir deck} {
@@ -124,20 +137,40 @@ proc modelbench::fit {dir} {
     dict set parameters tia_fz_hz  [dict get $section fz_hz]
     dict set parameters tia_f0_hz  [dict get $section f0_hz]
     dict set parameters tia_q      [dict get $section q]
-    dict set parameters dcc_corner_hz $corner
+    set loops [dict create dcc_corner_hz $corner \
+                   dcc_filter_hz [modelfit::integrator_pole $freqs $real $imag $corner]]
 
     foreach block $blocks {
-        lassign [modelfit::read_response [file join $dir block_$block.txt]] freqs real imag
+        set path [file join $dir block_$block.txt]
+        lassign [modelfit::read_response $path] freqs real imag
         set corner 0
         if {$block eq "la1"} {
             set corner [modelfit::loop_corner $freqs $real $imag]
-            dict set parameters osc_corner_hz $corner
+            dict set loops osc_corner_hz $corner
+            dict set loops osc_loop_gain [modelfit::loop_dc_gain $freqs $real $imag $corner]
         }
         set section [modelfit::fit_section $freqs $real $imag 1 $corner]
         foreach key {gain fz_hz f0_hz q} {
             dict set parameters ${block}_$key [dict get $section $key]
         }
-        dict set parameters ${block}_swing_v [modelfit::swing [file join $dir dc_$block.txt]]
+        set transfer [file join $dir dc_$block.txt]
+        dict set parameters ${block}_swing_v [modelfit::swing $transfer]
+        lassign [modelfit::limit_shape $transfer [dict get $section gain]] numerator denominator
+        dict set parameters ${block}_shape_num $numerator
+        dict set parameters ${block}_shape_den $denominator
+    }
+
+    # Tracking, from the same two blocks with the track bridge held high
+    lassign [modelfit::read_response [file join $dir track block_tia.txt]] freqs real imag
+    set corner [modelfit::loop_corner $freqs $real $imag]
+    dict set loops dcc_track_corner_hz $corner
+    dict set loops dcc_track_filter_hz [modelfit::integrator_pole $freqs $real $imag $corner]
+    lassign [modelfit::read_response [file join $dir track block_la1.txt]] freqs real imag
+    dict set loops osc_track_corner_hz [modelfit::loop_corner $freqs $real $imag]
+
+    foreach name {dcc_corner_hz osc_corner_hz dcc_track_corner_hz osc_track_corner_hz
+                  dcc_filter_hz dcc_track_filter_hz osc_loop_gain} {
+        dict set parameters $name [dict get $loops $name]
     }
     return $parameters
 }
@@ -146,7 +179,7 @@ proc modelbench::write_parameters {parameters path} {
     set lines [list "# Model parameters fitted by scripts/model_bench.tcl from the block runs" \
                     "# of benches/model_blocks.sp in this folder"]
     dict for {name value} $parameters {
-        lappend lines [format "%-16s %.6g" $name $value]
+        lappend lines [format "%-20s %.6g" $name $value]
     }
     write_file $path [join $lines \n]
 }
@@ -183,6 +216,70 @@ proc modelbench::sweep_bandwidth {parameters dir mean} {
 }
 
 # -----------------------------------------------------------------------------
+# Tracking
+# -----------------------------------------------------------------------------
+
+# The model in tracking from the start, at equilibrium for MEAN, on (a) the
+# whole 2^15-1 sequence, measured from the seed for a period and one window
+# more, its stream starting history_bits ahead of the seed as the tracking
+# bench's does, and (b) PRBS7 with a run of ones put in, measured from a
+# period before the run to three periods after it. Returns {whole run},
+# the eye figures of each, and the whole sequence's also holding worst_bit
+# (the first bit of its worst window, counted from the seed) and
+# worst_jitter_ui.
+proc modelbench::tracking_runs {parameters dir mean} {
+    variable track_step_ps
+    variable period_bits
+    variable window_bits
+    variable history_bits
+    variable run_bits
+    variable run_lead_bits
+    variable run_window
+
+    set crossings [file join [file normalize $dir] whole_crossings.txt]
+    set bits [expr {$period_bits + $window_bits - 1}]
+    set whole [model::eye $parameters 15 $bits 1000 [file join $dir whole] $mean \
+                   [dict create preamble $history_bits offset -$history_bits track 1 \
+                        step_ps $track_step_ps crossings $crossings]]
+    set delay [expr {[dict get $whole latency_bits] + [dict get $whole phase_ps] / 1000.0}]
+    lassign [model::worst_window [model::read_crossings $crossings] $delay $history_bits \
+                 [expr {$history_bits + $period_bits - 1}] $window_bits] bit jitter
+    dict set whole worst_bit [expr {$bit - $history_bits}]
+    dict set whole worst_jitter_ui $jitter
+
+    lassign $run_window preamble measured
+    set run [model::eye $parameters 7 $measured 1000 [file join $dir run] $mean \
+                 [dict create preamble $preamble run_after $run_lead_bits run_bits $run_bits \
+                      track 1 step_ps $track_step_ps]]
+    return [list $whole $run]
+}
+
+# The worst jitter and the least eye of the two runs, with the worst window
+# of the whole sequence, as {name value} pairs in print order
+proc modelbench::tracking_summary {whole run} {
+    foreach figures [list $whole $run] {
+        foreach key {jitter_ui eye_mv bit_errors} {
+            if {![dict exists $figures $key] || ![model::is_number [dict get $figures $key]]} {
+                error "a tracking run has no number for $key"
+            }
+        }
+    }
+    foreach key {worst_bit worst_jitter_ui} {
+        if {![dict exists $whole $key] || ![model::is_number [dict get $whole $key]]} {
+            error "the whole sequence has no number for $key"
+        }
+    }
+    list \
+        tracking_jitter_ui [expr {max([dict get $whole jitter_ui], [dict get $run jitter_ui])}] \
+        tracking_eye_mv [expr {min([dict get $whole eye_mv], [dict get $run eye_mv])}] \
+        tracking_bit_errors [expr {[dict get $whole bit_errors] + [dict get $run bit_errors]}] \
+        tracking_worst_bit [dict get $whole worst_bit] \
+        tracking_worst_jitter_ui [dict get $whole worst_jitter_ui] \
+        tracking_whole_jitter_ui [dict get $whole jitter_ui] \
+        tracking_run_jitter_ui [dict get $run jitter_ui]
+}
+
+# -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
 
@@ -206,8 +303,9 @@ proc modelbench::main {} {
     if {[llength $top] == 0} {
         error "krait_rx is not in build/spice/krait_rx.spice"
     }
+    set unlisted [loopbench::unlisted $netlist $cells]
     write_file [file join $dir model_cells.spice] \
-        [join [concat $cells [loopbench::unlisted $netlist $cells] [break_inputs $top]] \n]
+        [join [concat $cells $unlisted [break_inputs $top]] \n]
     loopbench::copy_fixture benches/fixture.sp $dir
     write_deck benches/model_blocks.sp [file join $dir model_blocks.sp]
     set log [run_ngspice $dir model_blocks.sp]
@@ -215,11 +313,25 @@ proc modelbench::main {} {
         error "benches/model_blocks.sp stopped before its last block"
     }
 
+    # The same deck in tracking runs the TIA and la1 alone. The fixture's
+    # track_forced must be set after its include, because the last
+    # definition of a parameter wins.
+    set track_dir [file join $dir track]
+    file mkdir $track_dir
+    file copy -force [file join $dir model_cells.spice] $track_dir
+    loopbench::copy_fixture benches/fixture.sp $track_dir
+    write_deck benches/model_blocks.sp [file join $track_dir model_blocks.sp] "" \
+        [list ".param track_forced=1"]
+    set log [run_ngspice $track_dir model_blocks.sp]
+    if {![string match "*model_blocks = done*" $log]} {
+        error "benches/model_blocks.sp stopped before la1 in tracking"
+    }
+
     set parameters [fit $dir]
     write_parameters $parameters [file join $dir model_params.txt]
 
     # transistors' chain
-    write_file [file join $dir chain_cells.spice] [join [concat $cells $top] \n]
+    write_file [file join $dir chain_cells.spice] [join [concat $cells $unlisted $top] \n]
     write_deck benches/chain_ac.sp [file join $dir chain_ac.sp] chain_cells.spice
     set log [run_ngspice $dir chain_ac.sp]
     if {![regexp -line {^bw_mhz = ([-+0-9.eE]+)\s*$} $log -> transistor_mhz]} {
@@ -231,9 +343,17 @@ proc modelbench::main {} {
     file mkdir $model_dir
     set model_mhz [expr {[sweep_bandwidth $parameters $model_dir $mean] / 1e6}]
 
+    # model in tracking
+    lassign [tracking_runs $parameters [file join $dir tracking] $mean] whole run
+    set tracking [tracking_summary $whole $run]
+
     puts [format "bw_error_pct = %.3f" [expr {abs($model_mhz / $transistor_mhz - 1) * 100}]]
     puts [format "bw_model_mhz = %.2f" $model_mhz]
     puts [format "bw_transistor_mhz = %.2f" $transistor_mhz]
+    foreach {name value} $tracking {
+        puts [format [expr {[string match *_ui $name] ? "%s = %.4f"
+                            : [string match *_mv $name] ? "%s = %.2f" : "%s = %d"}] $name $value]
+    }
     dict for {name value} $parameters {
         puts [format "%s = %.6g" $name $value]
     }

@@ -33,9 +33,9 @@ proc modeleye::timed_eye {params pattern bits period dir} {
                   [pattern_name $pattern] $bits $period $seconds $result]
         return [list $result {} $seconds]
     }
-    puts [format "%s, %d bits of %d ps: eye %.1f mV, %d bit errors (%.0f s)" \
+    puts [format "%s, %d bits of %d ps: eye %.1f mV, jitter %.4f UI, %d bit errors (%.0f s)" \
               [pattern_name $pattern] $bits $period [dict get $result eye_mv] \
-              [dict get $result bit_errors] $seconds]
+              [dict get $result jitter_ui] [dict get $result bit_errors] $seconds]
     return [list "" $result $seconds]
 }
 
@@ -71,7 +71,7 @@ proc modeleye::climb {params dir periods} {
             return [list $rows "" "the run at $period ps failed: $status"]
         }
         set eye [dict get $figures eye_mv]
-        lappend rows [list $period $eye [dict get $figures bit_errors]]
+        lappend rows [list $period $eye [dict get $figures bit_errors] [dict get $figures jitter_ui]]
         if {$eye < $floor_mv} {
             return [list $rows [list $above $period] ""]
         }
@@ -151,23 +151,27 @@ proc modeleye::record {path params_path command params eyes search} {
          in Icarus, not from transistors. The photocurrent has a mean of 100 uA and 20 uA p-p\
          with linear 100 ps edges, as in the transistor eye bench. The eye opening is the\
          vertical opening at the best sampling phase and bit latency, and bit errors are counted\
-         there with ones decided as positive." "" \
+         there with ones decided as positive. The jitter is the peak-to-peak spread of the output's\
+         zero crossings against the bit grid, taken as scripts/eye.tcl takes it on transistor runs:\
+         the crossings between the sampling instants of the last preamble bit and the last measured\
+         bit, each as a phase within its unit interval, spread over the smallest arc that holds\
+         them all." "" \
         "The parameters were read from `$params_path`, and the record was written by\
          `$command`." ""]
 
     lappend lines "## 1 Eyes at 1 Gb/s" "" \
         "The long eyes at [format %.3g [expr {1e3 / $period_ps}]] Gb/s are listed in the following table." "" \
-        "| Pattern | Bits | Eye (mV) | Bit errors | Latency (bits) | Phase (ps) | Offset correction (mV) | Result |" \
-        "|---|---:|---:|---:|---:|---:|---|---|"
+        "| Pattern | Bits | Eye (mV) | Jitter (UI p-p) | Bit errors | Latency (bits) | Phase (ps) | Offset correction (mV) | Result |" \
+        "|---|---:|---:|---:|---:|---:|---:|---|---|"
     foreach eye $eyes {
         lassign $eye pattern bits status figures
         if {$status ne ""} {
-            lappend lines "| [pattern_name $pattern] | $bits | | | | | | failed: [cell $status] |"
+            lappend lines "| [pattern_name $pattern] | $bits | | | | | | | failed: [cell $status] |"
             continue
         }
-        lappend lines [format "| %s | %d | %.1f | %d | %d | %d | %.3f to %.3f | done |" \
+        lappend lines [format "| %s | %d | %.1f | %.4f | %d | %d | %d | %.3f to %.3f | done |" \
             [pattern_name $pattern] $bits [dict get $figures eye_mv] \
-            [dict get $figures bit_errors] [dict get $figures latency_bits] \
+            [dict get $figures jitter_ui] [dict get $figures bit_errors] [dict get $figures latency_bits] \
             [dict get $figures phase_ps] [dict get $figures offset_min_mv] \
             [dict get $figures offset_max_mv]]
     }
@@ -179,11 +183,12 @@ proc modeleye::record {path params_path command params eyes search} {
                  Every step ran PRBS7 of %d bits. The steps are listed in the following table." \
              [expr {1e3 / $period_ps}] [expr {($coarse_step - 1) * 100}] $floor_mv \
              [expr {($fine_step - 1) * 100}] $search_bits] "" \
-        "| Bit period (ps) | Rate (Gb/s) | Eye (mV) | Bit errors |" \
-        "|---:|---:|---:|---:|"
+        "| Bit period (ps) | Rate (Gb/s) | Eye (mV) | Jitter (UI p-p) | Bit errors |" \
+        "|---:|---:|---:|---:|---:|"
     foreach row $rows {
-        lassign $row period eye errors
-        lappend lines [format "| %d | %.3f | %.1f | %d |" $period [expr {1e3 / $period}] $eye $errors]
+        lassign $row period eye errors jitter
+        lappend lines [format "| %d | %.3f | %.1f | %.4f | %d |" $period [expr {1e3 / $period}] \
+                           $eye $jitter $errors]
     }
     lappend lines ""
     if {$rate ne ""} {

@@ -287,3 +287,176 @@ proc modelfit::swing {path} {
     }
     return [expr {($top - $bottom) / 2}]
 }
+
+# -----------------------------------------------------------------------------
+# Loops
+# -----------------------------------------------------------------------------
+
+# Loop gain T = 1/h - 1 of a block whose response h is its forward
+# response over 1 + T, from the lowest frequency up to TOP_HZ. The forward
+# response is taken as flat at its value at the reference, with a phase
+# that grows in proportion to frequency as a section's does far below its
+# poles, so the phase at the reference is scaled down to each point.
+# Returns {freqs real imag} of T.
+proc modelfit::loop_gain {freqs real imag top_hz} {
+    variable reference_hz
+    set mags [lmap re $real im $imag {magnitude $re $im}]
+    set reference [magnitude_at $freqs $mags $reference_hz]
+
+    # phase at the reference, from the nearest point
+    set nearest 0
+    set index 0
+    foreach freq $freqs {
+        if {abs(log($freq / $reference_hz)) < abs(log([lindex $freqs $nearest] / $reference_hz))} {
+            set nearest $index
+        }
+        incr index
+    }
+    set slope [expr {atan2([lindex $imag $nearest], [lindex $real $nearest])
+                     / [lindex $freqs $nearest]}]
+
+    set loop_freqs {}
+    set loop_real {}
+    set loop_imag {}
+    foreach freq $freqs re $real im $imag {
+        if {$freq > $top_hz} {
+            break
+        }
+        set angle [expr {-$slope * $freq}]
+        set hr [expr {($re * cos($angle) - $im * sin($angle)) / $reference}]
+        set hi [expr {($re * sin($angle) + $im * cos($angle)) / $reference}]
+        set norm [expr {$hr * $hr + $hi * $hi}]
+        if {$norm == 0} {
+            error "the response is zero at $freq Hz"
+        }
+        lappend loop_freqs $freq
+        lappend loop_real [expr {$hr / $norm - 1.0}]
+        lappend loop_imag [expr {-$hi / $norm}]
+    }
+    return [list $loop_freqs $loop_real $loop_imag]
+}
+
+# Least squares of 1/T = c0 + c1 s + c2 s^2 over the points, each weighted
+# by |T| so that the error counts relative to the loop gain. KEEP names the
+# coefficients that are fitted (the others stay zero).
+proc modelfit::inverse_loop_fit {freqs real imag keep} {
+    variable pi
+    set scale [expr {2 * $pi * 1e6}]
+    set matrix {}
+    set vector {}
+    foreach freq $freqs tr $real ti $imag {
+        set norm [expr {$tr * $tr + $ti * $ti}]
+        set weight [expr {sqrt($norm)}]
+        set inverse_re [expr {$tr / $norm}]
+        set inverse_im [expr {-$ti / $norm}]
+        set x [expr {2 * $pi * $freq / $scale}]
+        # s = j x: 1 -> (1, 0), s -> (0, x), s^2 -> (-x^2, 0)
+        set row_re {}
+        set row_im {}
+        foreach power $keep {
+            switch -- $power {
+                0 {lappend row_re $weight; lappend row_im 0.0}
+                1 {lappend row_re 0.0; lappend row_im [expr {$weight * $x}]}
+                2 {lappend row_re [expr {-$weight * $x * $x}]; lappend row_im 0.0}
+            }
+        }
+        lappend matrix $row_re $row_im
+        lappend vector [expr {$weight * $inverse_re}] [expr {$weight * $inverse_im}]
+    }
+    set solution [math::linearalgebra::leastSquaresSVD $matrix $vector]
+    set coefficients {0 0.0 1 0.0 2 0.0}
+    foreach power $keep value $solution {
+        dict set coefficients $power [expr {$value / $scale ** $power}]
+    }
+    return $coefficients
+}
+
+# The dark-current loop as an integrator behind a first-order low-pass,
+# T = wi / (s (1 + s/wp)), fitted to the TIA's response up to a decade
+# above its loop corner. Returns the low-pass pole in Hz.
+proc modelfit::integrator_pole {freqs real imag corner_hz} {
+    variable pi
+    variable min_points
+    lassign [loop_gain $freqs $real $imag [expr {10 * $corner_hz}]] loop_freqs loop_real loop_imag
+    if {[llength $loop_freqs] < $min_points} {
+        error "[llength $loop_freqs] points below [expr {10 * $corner_hz}] Hz, fewer than $min_points"
+    }
+    set coefficients [inverse_loop_fit $loop_freqs $loop_real $loop_imag {1 2}]
+    set c1 [dict get $coefficients 1]
+    set c2 [dict get $coefficients 2]
+    if {$c1 <= 0 || $c2 <= 0} {
+        error "no integrator with a low-pass pole fits the loop (1/wi = $c1 s, 1/(wi wp) = $c2 s^2)"
+    }
+    return [expr {$c1 / $c2 / (2 * $pi)}]
+}
+
+# The offset loop as a gain behind a first-order low-pass,
+# T = T0 / (1 + s/wp), fitted to la1's response up to a decade above its
+# loop corner. Returns T0.
+proc modelfit::loop_dc_gain {freqs real imag corner_hz} {
+    variable min_points
+    lassign [loop_gain $freqs $real $imag [expr {10 * $corner_hz}]] loop_freqs loop_real loop_imag
+    if {[llength $loop_freqs] < $min_points} {
+        error "[llength $loop_freqs] points below [expr {10 * $corner_hz}] Hz, fewer than $min_points"
+    }
+    set coefficients [inverse_loop_fit $loop_freqs $loop_real $loop_imag {0 1}]
+    set c0 [dict get $coefficients 0]
+    set c1 [dict get $coefficients 1]
+    if {$c0 <= 0 || $c1 <= 0} {
+        error "no gain with a low-pass pole fits the loop (1/T0 = $c0, 1/(T0 wp) = $c1 s)"
+    }
+    return [expr {1.0 / $c0}]
+}
+
+# -----------------------------------------------------------------------------
+# Limit
+# -----------------------------------------------------------------------------
+
+# Shape of a stage's limit, out = S tanh(u (1 + a u^2) / (1 + b u^2)) with
+# u = g x / S, fitted to the DC transfer x -> out. S is the swing and g the
+# stage's small-signal gain, as the model uses it. The stage's gain rises
+# with the signal before it limits, which a plain tanh (a = b = 0) cannot
+# follow. With v = out/S the form is linear in a and b once written as
+#   atanh(v) - u = a u^3 - b u^2 atanh(v)
+# which is solved by least squares over the points where |v| is under
+# REACH, because atanh grows without bound near the limits. Returns {a b}.
+proc modelfit::limit_shape {path gain {reach 0.95}} {
+    lassign [read_columns $path 2] inputs outputs
+    set swing [swing $path]
+    set count [llength $inputs]
+    if {![eye::is_number $gain] || $gain <= 0} {
+        error "gain \"$gain\" is not a positive number"
+    }
+
+    # odd part about the middle point, which the model's limit keeps
+    set middle [expr {$count / 2}]
+    if {$count % 2 == 0 || abs([lindex $inputs $middle]) > 1e-9} {
+        error "$path: the sweep is not symmetric about zero"
+    }
+    set matrix {}
+    set vector {}
+    for {set row 0} {$row < $count} {incr row} {
+        set u [expr {$gain * [lindex $inputs $row] / $swing}]
+        set v [expr {([lindex $outputs $row] - [lindex $outputs end-$row]) / (2.0 * $swing)}]
+        if {$u == 0 || abs($v) >= $reach} {
+            continue
+        }
+        set w [expr {0.5 * log((1.0 + $v) / (1.0 - $v))}]
+        lappend matrix [list [expr {$u ** 3}] [expr {-$u * $u * $w}]]
+        lappend vector [expr {$w - $u}]
+    }
+    if {[llength $vector] < 4} {
+        error "$path: [llength $vector] points inside the limits, fewer than 4"
+    }
+
+    # A plain tanh leaves both columns equal, and no pair to fit
+    set departure [tcl::mathfunc::max {*}[lmap value $vector {expr {abs($value)}}]]
+    if {$departure < 1e-4} {
+        return {0.0 0.0}
+    }
+    lassign [math::linearalgebra::leastSquaresSVD $matrix $vector] numerator denominator
+    if {$numerator < 0 || $denominator < 0} {
+        error "$path: the limit's shape has a negative coefficient (a = $numerator, b = $denominator)"
+    }
+    return [list $numerator $denominator]
+}

@@ -70,7 +70,7 @@ test params-1 {the committed file gives the chain and the logic's names} {
     set params [logicbench::read_params $committed]
     list [dict size $params] [format %.6g [dict get $params sigdet_assert_v]] \
         [format %.6g [dict get $params tia_zt_ohm]]
-} {37 0.0291639 1721.8}
+} {50 0.0292096 1721.3}
 
 # The assert level is the square-wave level at la2 for 6.3 uA p-p
 test params-2 {the assert level is (6.3 uA / 2) Zt G1 G2, deassert 1.5 times} {
@@ -109,10 +109,10 @@ test params-6 {an unknown name fails} -body {
                                  "sigdet_filter_hz 3e6\nsigdet_gain 10"]
 } -returnCodes error -match glob -result {*unknown parameter "sigdet_gain"}
 
-test params-7 {a corner of zero fails} -body {
-    logicbench::read_params [edited_params zero.txt {^osc_track_corner_hz .*$} \
-                                 "osc_track_corner_hz 0"]
-} -returnCodes error -match glob -result {*osc_track_corner_hz 0 must be positive}
+test params-7 {a detector corner of zero fails} -body {
+    logicbench::read_params [edited_params zero.txt {^sigdet_coupling_hz .*$} \
+                                 "sigdet_coupling_hz 0"]
+} -returnCodes error -match glob -result {*sigdet_coupling_hz 0 must be positive}
 
 # -----------------------------------------------------------------------------
 # Runs that must fail

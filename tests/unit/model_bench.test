@@ -50,4 +50,33 @@ test number-garbled {a value that is no number fails} -body {
     modelbench::spice_number 10uA
 } -returnCodes error -result {"10uA" is not a number}
 
+# -----------------------------------------------------------------------------
+# Tracking figures
+# -----------------------------------------------------------------------------
+
+set whole_run [dict create jitter_ui 0.0514 eye_mv 495.17 bit_errors 0 worst_bit 962 \
+                   worst_jitter_ui 0.0514]
+set run_run [dict create jitter_ui 0.0336 eye_mv 480.5 bit_errors 1]
+
+test tracking-worst {the worse jitter and the lesser eye of the two runs} -body {
+    set figures [modelbench::tracking_summary $whole_run $run_run]
+    list [dict get $figures tracking_jitter_ui] [dict get $figures tracking_eye_mv] \
+        [dict get $figures tracking_bit_errors] [dict get $figures tracking_worst_bit]
+} -result {0.0514 480.5 1 962}
+
+test tracking-order {the run's worse figures count as well} -body {
+    set figures [modelbench::tracking_summary \
+                     [dict replace $whole_run jitter_ui 0.0336 eye_mv 480.5] \
+                     [dict replace $run_run jitter_ui 0.0514 eye_mv 495.17]]
+    list [dict get $figures tracking_jitter_ui] [dict get $figures tracking_eye_mv]
+} -result {0.0514 480.5}
+
+test tracking-missing {a run without its jitter fails} -body {
+    modelbench::tracking_summary $whole_run [dict remove $run_run jitter_ui]
+} -returnCodes error -result {a tracking run has no number for jitter_ui}
+
+test tracking-garbled {a worst window that is no number fails} -body {
+    modelbench::tracking_summary [dict replace $whole_run worst_bit x] $run_run
+} -returnCodes error -result {the whole sequence has no number for worst_bit}
+
 tcltest::cleanupTests

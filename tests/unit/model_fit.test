@@ -181,4 +181,134 @@ test read-short {a file of too few points fails} -setup {
     removeFile response_short.txt
 } -returnCodes error -match glob -result {*holds 2 points, fewer than 8}
 
+# -----------------------------------------------------------------------------
+# Loops
+# -----------------------------------------------------------------------------
+
+# A forward section over 1 + T, 40 points a decade from 1 kHz to 20 GHz,
+# with the loop gain T given as a command that takes s = j w and returns
+# {real imag}
+proc closed_loop {parameters loop} {
+    set freqs {}
+    set real {}
+    set imag {}
+    for {set index 0} {$index <= 292} {incr index} {
+        set freq [expr {1e3 * 10 ** ($index / 40.0)}]
+        lassign [modelfit::section $parameters $freq] re im
+        lassign [{*}$loop [expr {2 * acos(-1) * $freq}]] tr ti
+        set dr [expr {1.0 + $tr}]
+        set norm [expr {$dr * $dr + $ti * $ti}]
+        lappend freqs $freq
+        lappend real [expr {($re * $dr + $im * $ti) / $norm}]
+        lappend imag [expr {($im * $dr - $re * $ti) / $norm}]
+    }
+    return [list $freqs $real $imag]
+}
+
+# wi / (s (1 + s/wp)) at s = j w
+proc integrator_loop {wi wp w} {
+    set dr [expr {-$w * $w / $wp}]
+    set di $w
+    set norm [expr {$dr * $dr + $di * $di}]
+    list [expr {$wi * $dr / $norm}] [expr {-$wi * $di / $norm}]
+}
+
+# t0 / (1 + s/wp) at s = j w
+proc gain_loop {t0 wp w} {
+    set x [expr {$w / $wp}]
+    list [expr {$t0 / (1 + $x * $x)}] [expr {-$t0 * $x / (1 + $x * $x)}]
+}
+
+set pi [expr {acos(-1)}]
+
+test loop-pole {the pole behind an integrator is found within 2%} -body {
+    set response [closed_loop $tia [list integrator_loop [expr {2 * $pi * 6e5}] [expr {2 * $pi * 2.2e6}]]]
+    set corner [modelfit::loop_corner {*}$response]
+    expr {abs([modelfit::integrator_pole {*}$response $corner] / 2.2e6 - 1) < 0.02}
+} -result 1
+
+test loop-pole-half {a pole at half the frequency is told apart} -body {
+    set response [closed_loop $tia [list integrator_loop [expr {2 * $pi * 6e5}] [expr {2 * $pi * 1.1e6}]]]
+    set corner [modelfit::loop_corner {*}$response]
+    expr {abs([modelfit::integrator_pole {*}$response $corner] / 1.1e6 - 1) < 0.02}
+} -result 1
+
+test loop-gain {the gain of a loop with one pole is found within 2%} -body {
+    set response [closed_loop $stage [list gain_loop 21.0 [expr {2 * $pi * 2.5e4}]]]
+    set corner [modelfit::loop_corner {*}$response]
+    list [expr {abs([modelfit::loop_dc_gain {*}$response $corner] / 21.0 - 1) < 0.02}] \
+        [expr {abs($corner / (2.5e4 * sqrt(22.0 ** 2 - 2)) - 1) < 0.01}]
+} -result {1 1}
+
+test loop-gain-half {half the gain is told apart} -body {
+    set response [closed_loop $stage [list gain_loop 10.5 [expr {2 * $pi * 5e4}]]]
+    set corner [modelfit::loop_corner {*}$response]
+    expr {abs([modelfit::loop_dc_gain {*}$response $corner] / 10.5 - 1) < 0.02}
+} -result 1
+
+test loop-short {a corner that leaves too few points below it fails} -body {
+    set response [closed_loop $stage [list gain_loop 21.0 [expr {2 * $pi * 2.5e4}]]]
+    modelfit::loop_dc_gain {*}$response 100
+} -returnCodes error -match glob -result {1 points below 1000 Hz, fewer than 8}
+
+# -----------------------------------------------------------------------------
+# Limit shape
+# -----------------------------------------------------------------------------
+
+# A DC transfer from -1.2 to 1.2 V in 10 mV steps of
+# S tanh(u (1 + a u^2) / (1 + b u^2)), u = g x / S, wide enough that its
+# ends reach the swing
+proc transfer_file {name swing slope a b} {
+    set lines [list "v-sweep transfer"]
+    for {set step -120} {$step <= 120} {incr step} {
+        set x [expr {$step / 100.0}]
+        set u [expr {$slope * $x / $swing}]
+        lappend lines [format "%.6e %.9e" $x [expr {$swing * tanh($u * (1 + $a * $u * $u) / (1 + $b * $u * $u))}]]
+    }
+    makeFile [join $lines \n] $name
+}
+
+test shape-known {a known shape is found within 1%} -setup {
+    set path [transfer_file shape_known.txt 0.57 2.3 9.6 3.8]
+} -body {
+    lassign [modelfit::limit_shape $path 2.3] a b
+    list [expr {abs($a / 9.6 - 1) < 0.01}] [expr {abs($b / 3.8 - 1) < 0.01}]
+} -cleanup {
+    removeFile shape_known.txt
+} -result {1 1}
+
+test shape-tanh {a plain tanh gives no shape} -setup {
+    set path [transfer_file shape_tanh.txt 0.25 1.7 0 0]
+} -body {
+    lassign [modelfit::limit_shape $path 1.7] a b
+    expr {abs($a) < 1e-6 && abs($b) < 1e-6}
+} -cleanup {
+    removeFile shape_tanh.txt
+} -result 1
+
+test shape-half {half the expansion is told apart} -setup {
+    set path [transfer_file shape_half.txt 0.57 2.3 4.8 3.8]
+} -body {
+    lassign [modelfit::limit_shape $path 2.3] a b
+    expr {abs($a / 4.8 - 1) < 0.01}
+} -cleanup {
+    removeFile shape_half.txt
+} -result 1
+
+test shape-asymmetric {a sweep that is not centred on zero fails} -setup {
+    set lines [list "v-sweep transfer"]
+    for {set step -60} {$step <= 59} {incr step} {
+        lappend lines [format "%.6e %.9e" [expr {$step / 100.0}] [expr {0.5 * tanh($step / 10.0)}]]
+    }
+    set path [makeFile [join $lines \n] shape_asymmetric.txt]
+} -body {
+    modelfit::limit_shape $path 2.3
+} -cleanup {
+    removeFile shape_asymmetric.txt
+} -returnCodes error -match glob -result {*the sweep is not symmetric about zero}
+
+test shape-missing {a missing transfer fails and names it} -body {
+    modelfit::limit_shape [file join $cases no_such_transfer.txt] 2.3
+} -returnCodes error -match glob -result {*no_such_transfer.txt does not exist}
+
 tcltest::cleanupTests
