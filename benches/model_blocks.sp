@@ -6,7 +6,8 @@
 * and the drive source hangs off a 1 tohm one. Open, the two swap, and the
 * source holds the input at the chain's operating point, found first with
 * every break closed. One block is driven at a time and keeps its own load,
-* and Vsweep inside krait_rx adds a differential DC step to every source.
+* and Vsweep inside krait_rx adds a differential DC step to every source,
+* or its PWL in a transient.
 * The breaks are switched with alter, because each reset after alterparam
 * parses the whole netlist again, which takes seconds here. With
 * track_forced=1 the deck runs the TIA and la1 alone, from 1 kHz, for the
@@ -180,6 +181,26 @@ wrdata block_drv.txt h_re h_im
 dc v.xdut.vsweep -0.6 0.6 0.01
 let transfer = v(outp) - v(outn)
 wrdata dc_drv.txt transfer
+
+* Slew of every stage: la1 driven by steps of +-0.3 V through the chain,
+* which Vsweep's PWL gives in a transient alone
+alter r.xdut.rchain_drv_p = 1m
+alter r.xdut.rchain_drv_n = 1m
+alter r.xdut.rdrive_drv_p = 1t
+alter r.xdut.rdrive_drv_n = 1t
+alter r.xdut.rchain_la1_p = 1t
+alter r.xdut.rchain_la1_n = 1t
+alter r.xdut.rdrive_la1_p = 1m
+alter r.xdut.rdrive_la1_n = 1m
+tran 1p 9n 0 2p
+let la1 = v(xdut.la1_p) - v(xdut.la1_n)
+let la2 = v(xdut.la2_p) - v(xdut.la2_n)
+let la3 = v(xdut.la3_p) - v(xdut.la3_n)
+let la4 = v(xdut.la4_p) - v(xdut.la4_n)
+wrdata step_la1.txt la1
+wrdata step_la2.txt la2
+wrdata step_la3.txt la3
+wrdata step_la4.txt la4
 end
 echo "model_blocks = done"
 .endc

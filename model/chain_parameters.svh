@@ -14,6 +14,7 @@
     parameter real LA1_SWING_V   = 0.0;
     parameter real LA1_SHAPE_NUM = 0.0;
     parameter real LA1_SHAPE_DEN = 0.0;
+    parameter real LA1_SLEW_V_PER_S = 0.0;
     parameter real LA2_GAIN      = 0.0;
     parameter real LA2_FZ_HZ     = 0.0;
     parameter real LA2_F0_HZ     = 0.0;
@@ -21,6 +22,7 @@
     parameter real LA2_SWING_V   = 0.0;
     parameter real LA2_SHAPE_NUM = 0.0;
     parameter real LA2_SHAPE_DEN = 0.0;
+    parameter real LA2_SLEW_V_PER_S = 0.0;
     parameter real LA3_GAIN      = 0.0;
     parameter real LA3_FZ_HZ     = 0.0;
     parameter real LA3_F0_HZ     = 0.0;
@@ -28,6 +30,7 @@
     parameter real LA3_SWING_V   = 0.0;
     parameter real LA3_SHAPE_NUM = 0.0;
     parameter real LA3_SHAPE_DEN = 0.0;
+    parameter real LA3_SLEW_V_PER_S = 0.0;
     parameter real LA4_GAIN      = 0.0;
     parameter real LA4_FZ_HZ     = 0.0;
     parameter real LA4_F0_HZ     = 0.0;
@@ -35,6 +38,7 @@
     parameter real LA4_SWING_V   = 0.0;
     parameter real LA4_SHAPE_NUM = 0.0;
     parameter real LA4_SHAPE_DEN = 0.0;
+    parameter real LA4_SLEW_V_PER_S = 0.0;
     parameter real DRV_GAIN      = 0.0;
     parameter real DRV_FZ_HZ     = 0.0;
     parameter real DRV_F0_HZ     = 0.0;

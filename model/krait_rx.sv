@@ -19,6 +19,7 @@ module krait_rx #(
     parameter real LA1_SWING_V   = 0.0,
     parameter real LA1_SHAPE_NUM = 0.0,
     parameter real LA1_SHAPE_DEN = 0.0,
+    parameter real LA1_SLEW_V_PER_S = 0.0,
     parameter real LA2_GAIN      = 0.0,
     parameter real LA2_FZ_HZ     = 0.0,
     parameter real LA2_F0_HZ     = 0.0,
@@ -26,6 +27,7 @@ module krait_rx #(
     parameter real LA2_SWING_V   = 0.0,
     parameter real LA2_SHAPE_NUM = 0.0,
     parameter real LA2_SHAPE_DEN = 0.0,
+    parameter real LA2_SLEW_V_PER_S = 0.0,
     parameter real LA3_GAIN      = 0.0,
     parameter real LA3_FZ_HZ     = 0.0,
     parameter real LA3_F0_HZ     = 0.0,
@@ -33,6 +35,7 @@ module krait_rx #(
     parameter real LA3_SWING_V   = 0.0,
     parameter real LA3_SHAPE_NUM = 0.0,
     parameter real LA3_SHAPE_DEN = 0.0,
+    parameter real LA3_SLEW_V_PER_S = 0.0,
     parameter real LA4_GAIN      = 0.0,
     parameter real LA4_FZ_HZ     = 0.0,
     parameter real LA4_F0_HZ     = 0.0,
@@ -40,6 +43,7 @@ module krait_rx #(
     parameter real LA4_SWING_V   = 0.0,
     parameter real LA4_SHAPE_NUM = 0.0,
     parameter real LA4_SHAPE_DEN = 0.0,
+    parameter real LA4_SLEW_V_PER_S = 0.0,
     parameter real DRV_GAIN      = 0.0,
     parameter real DRV_FZ_HZ     = 0.0,
     parameter real DRV_F0_HZ     = 0.0,
@@ -97,7 +101,8 @@ module krait_rx #(
     la_stage #(
         .GAIN(LA1_GAIN), .FZ_HZ(LA1_FZ_HZ), .F0_HZ(LA1_F0_HZ), .Q(LA1_Q),
         .SWING_V(LA1_SWING_V),
-        .SHAPE_NUM(LA1_SHAPE_NUM), .SHAPE_DEN(LA1_SHAPE_DEN), .STEP_S(STEP_S)
+        .SHAPE_NUM(LA1_SHAPE_NUM), .SHAPE_DEN(LA1_SHAPE_DEN),
+        .SLEW_V_PER_S(LA1_SLEW_V_PER_S), .STEP_S(STEP_S)
     ) la1 (
         .clock(clock), .in(tia_out), .out(la1_out)
     );
@@ -107,7 +112,8 @@ module krait_rx #(
     la_stage #(
         .GAIN(LA2_GAIN), .FZ_HZ(LA2_FZ_HZ), .F0_HZ(LA2_F0_HZ), .Q(LA2_Q),
         .SWING_V(LA2_SWING_V),
-        .SHAPE_NUM(LA2_SHAPE_NUM), .SHAPE_DEN(LA2_SHAPE_DEN), .STEP_S(STEP_S)
+        .SHAPE_NUM(LA2_SHAPE_NUM), .SHAPE_DEN(LA2_SHAPE_DEN),
+        .SLEW_V_PER_S(LA2_SLEW_V_PER_S), .STEP_S(STEP_S)
     ) la2 (
         .clock(clock), .in(la2_in), .out(la2_out)
     );
@@ -115,7 +121,8 @@ module krait_rx #(
     la_stage #(
         .GAIN(LA3_GAIN), .FZ_HZ(LA3_FZ_HZ), .F0_HZ(LA3_F0_HZ), .Q(LA3_Q),
         .SWING_V(LA3_SWING_V),
-        .SHAPE_NUM(LA3_SHAPE_NUM), .SHAPE_DEN(LA3_SHAPE_DEN), .STEP_S(STEP_S)
+        .SHAPE_NUM(LA3_SHAPE_NUM), .SHAPE_DEN(LA3_SHAPE_DEN),
+        .SLEW_V_PER_S(LA3_SLEW_V_PER_S), .STEP_S(STEP_S)
     ) la3 (
         .clock(clock), .in(la2_out), .out(la3_out)
     );
@@ -123,7 +130,8 @@ module krait_rx #(
     la_stage #(
         .GAIN(LA4_GAIN), .FZ_HZ(LA4_FZ_HZ), .F0_HZ(LA4_F0_HZ), .Q(LA4_Q),
         .SWING_V(LA4_SWING_V),
-        .SHAPE_NUM(LA4_SHAPE_NUM), .SHAPE_DEN(LA4_SHAPE_DEN), .STEP_S(STEP_S)
+        .SHAPE_NUM(LA4_SHAPE_NUM), .SHAPE_DEN(LA4_SHAPE_DEN),
+        .SLEW_V_PER_S(LA4_SLEW_V_PER_S), .STEP_S(STEP_S)
     ) la4 (
         .clock(clock), .in(la3_out), .out(la4_out)
     );

@@ -13,8 +13,10 @@ namespace eval model {
     # Parameter file names, in file order
     variable names {tia_zt_ohm tia_fz_hz tia_f0_hz tia_q}
     foreach stage {la1 la2 la3 la4 drv} {
-        foreach field {gain fz_hz f0_hz q swing_v shape_num shape_den} {
-            lappend names ${stage}_$field
+        foreach field {gain fz_hz f0_hz q swing_v shape_num shape_den slew_v_per_s} {
+            if {$stage ne "drv" || $field ne "slew_v_per_s"} {
+                lappend names ${stage}_$field
+            }
         }
     }
     lappend names dcc_corner_hz osc_corner_hz dcc_track_corner_hz osc_track_corner_hz \
@@ -43,7 +45,7 @@ proc model::read_text {path} {
 proc model::range_fault {name value} {
     switch -glob -- $name {
         *_fz_hz   {return ""}
-        *_corner_hz - *_filter_hz - *_shape_* {
+        *_corner_hz - *_filter_hz - *_shape_* - *_slew_v_per_s {
             if {$value < 0} {
                 return "must not be negative"
             }

@@ -11,6 +11,9 @@ namespace eval modelbench {
     variable blocks       {la1 la2 la3 la4 drv}
     variable default_mean 100e-6
 
+    # Steps of +-0.3 V with 50 ps edges for the stages' slew
+    variable step_pwl {0 0 1n 0 1.05n 0.3 3n 0.3 3.05n -0.3 5n -0.3 5.05n 0.3 7n 0.3 7.05n -0.3}
+
     # Tracking runs. A step of 25 ps was checked against 1 ps on the
     # 600 bits after the seed of 2^15-1 at tt, in tracking at 100 uA and in
     # acquisition at 10 uA: the eye moved by 0.0005 mV and the jitter by
@@ -32,13 +35,14 @@ namespace eval modelbench {
 # the driver, as benches/model_blocks.sp describes.
 proc modelbench::break_inputs {top} {
     variable blocks
+    variable step_pwl
     set out {}
     set found {}
     foreach line $top {
         set tokens [regexp -all -inline {\S+} $line]
         set name [string tolower [lindex $tokens 0]]
         if {$name eq ".ends"} {
-            lappend out "Vsweep sweep VSS DC 0"
+            lappend out "Vsweep sweep VSS DC 0 PWL($step_pwl)"
         }
         set block [string range $name 1 end]
         if {[string index $name 0] ne "x" || $block ni $blocks} {
@@ -158,6 +162,9 @@ proc modelbench::fit {dir} {
         lassign [modelfit::limit_shape $transfer [dict get $section gain]] numerator denominator
         dict set parameters ${block}_shape_num $numerator
         dict set parameters ${block}_shape_den $denominator
+        if {$block ne "drv"} {
+            dict set parameters ${block}_slew_v_per_s [modelfit::slew [file join $dir step_$block.txt]]
+        }
     }
 
     # Tracking, from the same two blocks with the track bridge held high

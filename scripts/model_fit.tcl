@@ -460,3 +460,36 @@ proc modelfit::limit_shape {path gain {reach 0.95}} {
     }
     return [list $numerator $denominator]
 }
+
+# -----------------------------------------------------------------------------
+# Slew
+# -----------------------------------------------------------------------------
+
+# Slew of a stage's output over steps that switch it fully both ways: the
+# mean of its fastest rise and its fastest fall, each between neighbouring
+# points of the transient, in V/s.
+proc modelfit::slew {path} {
+    variable min_points
+    lassign [read_columns $path 2] times values
+    if {[llength $times] < $min_points} {
+        error "$path holds [llength $times] points, fewer than $min_points"
+    }
+    set rise 0.0
+    set fall 0.0
+    set last_time [lindex $times 0]
+    set last_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time <= $last_time} {
+            error "$path: time $time does not increase"
+        }
+        set slope [expr {($value - $last_value) / ($time - $last_time)}]
+        set rise [expr {max($rise, $slope)}]
+        set fall [expr {max($fall, -$slope)}]
+        set last_time $time
+        set last_value $value
+    }
+    if {$rise <= 0 || $fall <= 0} {
+        error "$path: the output does not both rise and fall"
+    }
+    return [expr {($rise + $fall) / 2.0}]
+}

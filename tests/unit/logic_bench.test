@@ -70,7 +70,7 @@ test params-1 {the committed file gives the chain and the logic's names} {
     set params [logicbench::read_params $committed]
     list [dict size $params] [format %.6g [dict get $params sigdet_assert_v]] \
         [format %.6g [dict get $params tia_zt_ohm]]
-} {50 0.0292096 1721.3}
+} {54 0.0292096 1721.3}
 
 # The assert level is the square-wave level at la2 for 6.3 uA p-p
 test params-2 {the assert level is (6.3 uA / 2) Zt G1 G2, deassert 1.5 times} {

@@ -222,7 +222,7 @@ proc read_case {name} {
 
 test model-3.1 {a complete file gives every name in order} {
     list [dict size $typical] [lindex [dict keys $typical] 0] [dict get $typical la3_f0_hz]
-} {46 tia_zt_ohm 2000000000.0}
+} {50 tia_zt_ohm 2000000000.0}
 
 test model-3.2 {a missing file} -body {
     read_case absent.txt

@@ -32,7 +32,7 @@ test break-elements {each side gets a chain resistor, a drive resistor and sourc
 
 test break-sweep {the sweep source sits before .ends} -body {
     lrange [modelbench::break_inputs $top] end-1 end
-} -result {{Vsweep sweep VSS DC 0} .ends}
+} -result [list "Vsweep sweep VSS DC 0 PWL($modelbench::step_pwl)" .ends]
 
 test break-missing {a top cell without one of the stages fails} -body {
     modelbench::break_inputs [lsearch -all -inline -not $top xla4*]

@@ -311,4 +311,61 @@ test shape-missing {a missing transfer fails and names it} -body {
     modelfit::limit_shape [file join $cases no_such_transfer.txt] 2.3
 } -returnCodes error -match glob -result {*no_such_transfer.txt does not exist}
 
+# -----------------------------------------------------------------------------
+# Slew
+# -----------------------------------------------------------------------------
+
+# Ramps at RISE and FALL V/s between -0.5 and 0.5 V, 1 ps a point, with
+# a flat stretch at each end
+proc ramp_file {name rise fall} {
+    set lines [list "time la"]
+    set value -0.5
+    for {set step 0} {$step < 2000} {incr step} {
+        set time [expr {$step * 1e-12}]
+        if {$step >= 10 && $step < 1000} {
+            set value [expr {min(0.5, $value + $rise * 1e-12)}]
+        } elseif {$step >= 1010} {
+            set value [expr {max(-0.5, $value - $fall * 1e-12)}]
+        }
+        lappend lines [format "%.6e %.9e" $time $value]
+    }
+    makeFile [join $lines \n] $name
+}
+
+test slew-known {the mean of the fastest rise and fall} -setup {
+    set path [ramp_file slew_known.txt 3e9 2e9]
+} -body {
+    format %.4g [modelfit::slew $path]
+} -cleanup {
+    removeFile slew_known.txt
+} -result 2.5e+09
+
+test slew-order {a faster fall than rise gives the same mean} -setup {
+    set path [ramp_file slew_order.txt 2e9 3e9]
+} -body {
+    format %.4g [modelfit::slew $path]
+} -cleanup {
+    removeFile slew_order.txt
+} -result 2.5e+09
+
+test slew-flat {an output that never falls fails} -setup {
+    set path [makeFile "time la\n[join [lmap step {0 1 2 3 4 5 6 7 8 9} {format "%de-12 %g" $step [expr {$step * 0.01}]}] \n]" slew_flat.txt]
+} -body {
+    modelfit::slew $path
+} -cleanup {
+    removeFile slew_flat.txt
+} -returnCodes error -match glob -result {*slew_flat.txt: the output does not both rise and fall}
+
+test slew-backwards {a time that does not increase fails} -setup {
+    set path [makeFile "time la\n[join [lmap step {0 1 2 3 4 4 6 7 8 9} {format "%de-12 %g" $step [expr {($step % 3) * 0.01}]}] \n]" slew_back.txt]
+} -body {
+    modelfit::slew $path
+} -cleanup {
+    removeFile slew_back.txt
+} -returnCodes error -match glob -result {*slew_back.txt: time 4e-12 does not increase}
+
+test slew-missing {a missing transient fails and names it} -body {
+    modelfit::slew [file join $cases no_such_step.txt]
+} -returnCodes error -match glob -result {*no_such_step.txt does not exist}
+
 tcltest::cleanupTests
