@@ -337,22 +337,37 @@ prefix (tia_zt_ohm, la1_gain and so on).
      - v = zt (i_in - i_sink) / (1 + s/(q w0) + s^2/w0^2)
      - zt_ohm, f0_hz, q
    * - la1 to la4, drv
-     - v = swing tanh(x / swing), x = gain (1 + s/wz) / (1 + s/(q w0) +
-       s^2/w0^2) v_in
-     - gain, fz_hz, f0_hz, q, swing_v
+     - v = swing tanh(u (1 + a u^2) / (1 + b u^2)), u = x / swing,
+       x = gain (1 + s/wz) / (1 + s/(q w0) + s^2/w0^2) v_in, and v moves by
+       at most the slew (la1 to la4)
+     - gain, fz_hz, f0_hz, q, swing_v, shape_num (a), shape_den (b),
+       slew_v_per_s
    * - dcc
-     - d(i_sink)/dt = (2 pi f_dcc / zt) v_tia
-     - dcc_corner_hz
+     - d(i_sink)/dt = (wi / zt) v_f, v_f = v_tia / (1 + s/wp), with wi set
+       so that the loop's high-pass falls 3 dB at f_dcc
+     - dcc_corner_hz, dcc_filter_hz, and their tracking pair
    * - osc
-     - d(x)/dt = 2 pi f_osc / (gain_la2 gain_la3 gain_la4) v_la4, and x is
-       subtracted at la2's input
-     - osc_corner_hz
+     - x = k v_la4 / (1 + s/wp), k = T0 / (gain_la2 gain_la3 gain_la4),
+       wp = 2 pi f_osc / sqrt((1 + T0)^2 - 2), and x is subtracted at la2's
+       input
+     - osc_corner_hz, osc_loop_gain (T0), osc_track_corner_hz
 
 The TIA needs its complex pole pair, because it peaks by about 1 dB and real
 poles cannot show that. Each stage needs its real zero, because the load's
 gate resistor makes a stage fall at 20 dB a decade above its peak. A zero
 frequency of 0 means that the fit found no zero, as for the driver, whose
 response is two real poles (q below 0.5) with the first near 6 GHz.
+
+A stage's gain rises with the signal before it limits, from 2.26 near zero
+to about 4 at la2 to la4, because the load of the side that turns off
+carries less current, and its output moves no faster than its tail current
+charges the load (3.0 to 3.7 V/ns for la2 to la4 at tt). The offset loop
+senses la4 as la4 limits it, so both set how far the loop follows
+unbalanced data. The dark-current loop is an integrator behind the RC
+low-pass of its input, and the offset loop a finite gain behind its filter,
+as in the circuits. While the track input is high each loop runs at its
+tracking corner, the dark-current loop with its own tracking pole and the
+offset loop at the same gain.
 
 5.2 Fit
 -------
@@ -373,6 +388,16 @@ span of its differential output (456 to 530 mV for la1, 507 to 594 mV for
 la2 to la4 and 234 to 261 mV for the driver into the line). For la1's sweep
 la2's input is held at the operating point, so that the offset loop does not
 pull la1's transfer back. The fit never reads the chain's response.
+
+Each loop's filter comes from the loop gain T = 1/h - 1 of the block's
+response h with its loop closed, up to a decade above the loop's corner:
+wi / (s (1 + s/wp)) for the TIA (1.73 MHz at tt and 100 uA) and
+T0 / (1 + s/wp) for la1 (T0 = 21.1). Each stage's shape comes from its DC
+sweep in 10 mV steps, by least squares on atanh(v/swing), and its slew from
+a transient of steps of +-0.3 V at la1's input through the chain. The same
+deck runs the TIA and la1 again with the track bridge held high
+(track_forced=1) for the tracking corners, 52.4 kHz (dark-current loop) and
+64.6 kHz (offset loop) at tt.
 
 The model then runs a small-signal sine sweep in Icarus (model/sweep_tb.sv),
 in 5% steps and then 0.25% steps across the -3 dB point, and the bench runs
@@ -568,6 +593,10 @@ model bench of that commit's sign-off run gave the same bandwidth errors.
      - 0.35
      - 0.96
      - 0.29
+
+The limits' shapes and slews, the loops' filters and gain and the tracking
+corners were added to the model after that commit. The model bench prints
+every parameter with its figures at the corner of its run.
 
 5.3 Agreement
 -------------

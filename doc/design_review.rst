@@ -271,6 +271,19 @@ The table below lists the findings of the third and fourth checks.
      - The loads and the feedback resistors are matched as separate pairs at
        the schematic's widths, and both ends of each dummy strip are on VSS.
      - lvs item of signoff/tia.toml in CI
+   * - RV7
+     - The model read about half the transistors' jitter on 2^15-1 in
+       acquisition (0.137 against 0.263 UI at tt and 10 uA).
+     - medium
+     - The limiting stages' limit follows their DC transfer and their output
+       slews at the fitted rate, the dark-current loop is an integrator
+       behind its fitted pole and the offset loop a finite gain behind its
+       filter. The model agrees within 0.03 UI in tracking at 10 and 200 uA
+       and in acquisition at 10 uA, and reads 0.044 UI low in acquisition
+       at 200 uA (design note "Overdrive-dependent delay of the limiting
+       stages").
+     - `make model-jitter` (doc/model_jitter.md), the tracking figures of
+       the model bench, and tests/unit/model.test
 
 RV1 and DR10 held and are fixed inside the offset loop. la4 follows la3, the
 offset loop senses la4, and the resistor across each stage's outputs rose to

@@ -101,7 +101,8 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 | `make test` | Runs what CI runs: netlists, layout, unit tests, then `signoff run` on each configuration in signoff/ |
 | `make plots` | Runs the eye, chain_ac, noise and psr benches at the typical corner and redraws every curve of the datasheet into doc/plots/ |
 | `make model-fit` | Runs the model bench at the typical corner, which leaves the fitted parameters in build/model_fit/spec/model/tt/model_params.txt |
-| `make model-eye` | Runs the long model eyes (PRBS7 and 2^15-1, 32767 bits each at 1 Gb/s) and the search for the rate where the model's eye falls to 300 mV, and writes doc/model_eye.md. MODEL_PARAMS=FILE takes another parameter file |
+| `make model-eye` | Runs the long model eyes (PRBS7 and 2^15-1, 32767 bits each at 1 Gb/s) and the search for the rate where the model's eye falls to 300 mV, and writes doc/model_eye.md with the eye and the jitter of each. MODEL_PARAMS=FILE takes another parameter file |
+| `make model-jitter` | Runs the tracking bench at tt in acquisition and in tracking at 10 and 200 uA on the 600 bits after the seed of 2^15-1, the model bench at both means and the model on the same stretch, and writes doc/model_jitter.md. It exits 1 where the model's jitter misses the transistors' by more than 0.03 UI. MODEL_JITTER_J sets the runs at once (2) |
 | `make crossings` | Runs every bench at the corners and crossings of benches/crossings.toml and writes doc/crossings.md |
 
 ## 3 Layout of the project
@@ -113,10 +114,10 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 | model/ | The real-number SystemVerilog model, one module a block, its sweep, eye and logic testbenches, and the parameter file of the logic testbench |
 | rtl/ | The loss-of-signal logic (los_ctrl), its wrapper for d_cosim and its reset test |
 | benches/ | Plain ngspice decks, one per bench, the shared fixture (photodiode, bias source, line load) and the crossings' configuration |
-| scripts/ | PRBS7 source, eye measurement, curves and eye plot, layout plot, crossings' table, the loop-break runner of the stability benches, and the model's fit, bench, runner and long eyes, and the logic bench |
+| scripts/ | PRBS7 source, eye measurement, curves and eye plot, layout plot, crossings' table, the loop-break runner of the stability benches, and the model's fit, bench, runner, long eyes and jitter record, and the logic bench |
 | signoff/ | Sign-off configurations, the copied limits and the pending list |
 | tests/ | Unit tests (tests/unit), their inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | Datasheet and its curves (doc/plots), design review, crossings' table, the model's long eyes and one note per design failure met (doc/notes) |
+| doc/ | Datasheet and its curves (doc/plots), design review, crossings' table, the model's long eyes and its jitter against the transistors, and one note per design failure met (doc/notes) |
 
 ## 4 Run times
 
