@@ -176,7 +176,7 @@ model-fit: netlist layout
 $(MODEL_FIT)/spec/model/tt/model_params.txt:
 	$(MAKE) model-fit
 
-# Two long eyes and the search for the 300 mV rate take about 20 minutes on
+# Two long eyes and the search for the 300 mV rate take about 25 minutes on
 # one core. Failed runs stay in the record, and the target then exits 1.
 .PHONY: model-eye
 model-eye: $(MODEL_PARAMS)

@@ -8,6 +8,7 @@ namespace eval modeleye {
     variable usage       "usage: tclsh scripts/model_eye.tcl PARAMS OUTPUT.md \[RUN_DIR\]"
     variable period_ps   1000
     variable long_bits   32767
+    variable long_step   25
     variable search_bits 2032
     variable floor_mv    300.0
     variable coarse_step 1.10
@@ -23,10 +24,11 @@ proc modeleye::pattern_name {pattern} {
     expr {$pattern == 7 ? "PRBS7" : "PRBS 2^15-1"}
 }
 
-# Returns {status figures seconds}, status being "" or the failure message
-proc modeleye::timed_eye {params pattern bits period dir} {
+# Returns {status figures seconds}, status being "" or the failure message.
+# Options go to model::eye.
+proc modeleye::timed_eye {params pattern bits period dir {options {}}} {
     set start [clock milliseconds]
-    set failed [catch {model::eye $params $pattern $bits $period $dir} result]
+    set failed [catch {model::eye $params $pattern $bits $period $dir {} $options} result]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$failed} {
         puts [format "%s, %d bits of %d ps: failed (%.0f s): %s" \
@@ -140,6 +142,7 @@ proc modeleye::cell {text} {
 
 proc modeleye::record {path params_path command params eyes search} {
     variable period_ps
+    variable long_step
     variable search_bits
     variable floor_mv
     variable coarse_step
@@ -160,7 +163,8 @@ proc modeleye::record {path params_path command params eyes search} {
          `$command`." ""]
 
     lappend lines "## 1 Eyes at 1 Gb/s" "" \
-        "The long eyes at [format %.3g [expr {1e3 / $period_ps}]] Gb/s are listed in the following table." "" \
+        "The long eyes at [format %.3g [expr {1e3 / $period_ps}]] Gb/s run at a time step of $long_step ps\
+         and are listed in the following table." "" \
         "| Pattern | Bits | Eye (mV) | Jitter (UI p-p) | Bit errors | Latency (bits) | Phase (ps) | Offset correction (mV) | Result |" \
         "|---|---:|---:|---:|---:|---:|---:|---|---|"
     foreach eye $eyes {
@@ -180,7 +184,8 @@ proc modeleye::record {path params_path command params eyes search} {
     lappend lines "" "## 2 Bit rate at a [format %.0f $floor_mv] mV eye" "" \
         [format "The rate was raised from %.3g Gb/s in steps of %.0f%% and then, from the last step\
                  above %.0f mV, in steps of %.0f%%, each rounded to a whole-picosecond bit period.\
-                 Every step ran PRBS7 of %d bits. The steps are listed in the following table." \
+                 Every step ran PRBS7 of %d bits at a time step of 1 ps. The steps are listed in\
+                 the following table." \
              [expr {1e3 / $period_ps}] [expr {($coarse_step - 1) * 100}] $floor_mv \
              [expr {($fine_step - 1) * 100}] $search_bits] "" \
         "| Bit period (ps) | Rate (Gb/s) | Eye (mV) | Jitter (UI p-p) | Bit errors |" \
@@ -230,6 +235,7 @@ proc modeleye::main {arguments} {
     variable usage
     variable period_ps
     variable long_bits
+    variable long_step
     if {[llength $arguments] < 2 || [llength $arguments] > 3} {
         error $usage
     }
@@ -244,11 +250,16 @@ proc modeleye::main {arguments} {
         error $params
     }
 
+    # The long eyes at 1 Gb/s run at the step of the model bench's tracking
+    # runs, which moves the eye by under 1 mV and the jitter by under
+    # 0.005 UI there (design note "Time step of the model's tracking runs").
+    # The rate search keeps 1 ps, because its bit periods are not whole
+    # steps of 25 ps.
     set failures 0
     set eyes {}
     foreach pattern {7 15} {
-        lassign [timed_eye $params $pattern $long_bits $period_ps [file join $dir prbs$pattern]] \
-            status figures
+        lassign [timed_eye $params $pattern $long_bits $period_ps [file join $dir prbs$pattern] \
+                     [dict create step_ps $long_step]] status figures
         lappend eyes [list $pattern $long_bits $status $figures]
         incr failures [expr {$status ne ""}]
     }

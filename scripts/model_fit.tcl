@@ -419,7 +419,9 @@ proc modelfit::loop_dc_gain {freqs real imag corner_hz} {
 # follow. With v = out/S the form is linear in a and b once written as
 #   atanh(v) - u = a u^3 - b u^2 atanh(v)
 # which is solved by least squares over the points where |v| is under
-# REACH, because atanh grows without bound near the limits. Returns {a b}.
+# REACH, because atanh grows without bound near the limits. The limit must
+# rise at every input, which a and b not negative and
+# 1 + (3a - b) u^2 + a b u^4 > 0 ensure. Returns {a b}.
 proc modelfit::limit_shape {path gain {reach 0.95}} {
     lassign [read_columns $path 2] inputs outputs
     set swing [swing $path]
@@ -455,10 +457,24 @@ proc modelfit::limit_shape {path gain {reach 0.95}} {
         return {0.0 0.0}
     }
     lassign [math::linearalgebra::leastSquaresSVD $matrix $vector] numerator denominator
-    if {$numerator < 0 || $denominator < 0} {
-        error "$path: the limit's shape has a negative coefficient (a = $numerator, b = $denominator)"
+    if {$numerator >= 0 && $denominator >= 0
+            && (3 * $numerator >= $denominator
+                || (3 * $numerator - $denominator) ** 2 < 4 * $numerator * $denominator)} {
+        return [list $numerator $denominator]
     }
-    return [list $numerator $denominator]
+
+    # Otherwise the best form with b = 0, or the plain tanh for a limit that
+    # is softer than tanh, which is the nearest the form allows. A negative
+    # coefficient, or a that falls short of b, would let the limit turn back
+    # at large inputs.
+    set cubic 0.0
+    set norm 0.0
+    foreach row $matrix value $vector {
+        set cube [lindex $row 0]
+        set cubic [expr {$cubic + $cube * $value}]
+        set norm [expr {$norm + $cube * $cube}]
+    }
+    return [list [expr {max(0.0, $cubic / $norm)}] 0.0]
 }
 
 # -----------------------------------------------------------------------------

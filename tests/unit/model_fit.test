@@ -295,6 +295,36 @@ test shape-half {half the expansion is told apart} -setup {
     removeFile shape_half.txt
 } -result 1
 
+test shape-soft {a limit softer than tanh is fitted with a below b} -setup {
+    set lines [list "v-sweep transfer"]
+    for {set step -120} {$step <= 120} {incr step} {
+        set u [expr {1.7 * $step / 100.0 / 0.25}]
+        lappend lines [format "%.6e %.9e" [expr {$step / 100.0}] [expr {0.25 * 2 / acos(-1) * atan(acos(-1) * $u / 2)}]]
+    }
+    set path [makeFile [join $lines \n] shape_soft.txt]
+} -body {
+    lassign [modelfit::limit_shape $path 1.7] a b
+    expr {$a >= 0 && $b > $a && 3 * $a >= $b}
+} -cleanup {
+    removeFile shape_soft.txt
+} -result 1
+
+# The driver's DC sweep at the slow corner, whose free fit has both
+# coefficients negative
+test shape-fallback {a fit that would turn back falls back to b = 0} -body {
+    lassign [modelfit::limit_shape [file join $cases transfer_drv_slow.txt] 1.5] a b
+    list [expr {$a >= 0 && $a < 0.5}] $b
+} -result {1 0.0}
+
+test shape-sharp-only {a sharper limit with no bend is found with b = 0} -setup {
+    set path [transfer_file shape_sharp.txt 0.57 2.3 2.0 0]
+} -body {
+    lassign [modelfit::limit_shape $path 2.3] a b
+    list [expr {abs($a / 2.0 - 1) < 0.01}] [expr {abs($b) < 0.01}]
+} -cleanup {
+    removeFile shape_sharp.txt
+} -result {1 1}
+
 test shape-asymmetric {a sweep that is not centred on zero fails} -setup {
     set lines [list "v-sweep transfer"]
     for {set step -60} {$step <= 59} {incr step} {
