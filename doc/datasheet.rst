@@ -641,30 +641,91 @@ Records too long for CI run on the model, by `make model-eye`, which writes
 doc/model_eye.md with every run, failures too. Its parameters are those of
 `make model-fit`, the model bench at tt (extracted TIA), and the
 photocurrent is 20 uA p-p on a 100 uA mean with 100 ps edges, as in the
-transistor eye bench. The results are listed in the following table.
+transistor eye bench, with the loops in acquisition. The long eyes run at a
+step of 25 ps (design note "Time step of the model's tracking runs"). The
+results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - Model run
      - Eye (mV)
+     - Jitter (UI p-p)
      - Bit errors
      - Offset loop correction (mV)
    * - PRBS7, 32767 bits at 1 Gb/s
-     - 488.1
+     - 495.2
+     - 0.030
      - 0
-     - -0.76 to 1.26
+     - -1.07 to 2.30
    * - PRBS of 2^15-1, 32767 bits at 1 Gb/s
-     - 474.5
+     - 494.1
+     - 0.274
      - 0
-     - -7.22 to 4.57
+     - -12.33 to 8.39
 
-The model's eye at 1 Gb/s is 488.1 mV against 515 mV on the transistors,
+The model's eye at 1 Gb/s is 495.2 mV against 515 mV on the transistors,
 because its driver limits at the swing of its DC sweep (248 mV differential
-peak). The
-rate was then raised in steps of 10% and 1% with PRBS7 of 2032 bits, and the
-model's eye falls to 300 mV at 2.94 Gb/s (doc/model_eye.md, section 2).
+peak). The rate was then raised in steps of 10% and 1% with PRBS7 of 2032
+bits at a step of 1 ps, and the model's eye falls to 300 mV at 3.01 Gb/s,
+while its jitter grows from 0.029 UI at 1 Gb/s to 0.38 UI there
+(doc/model_eye.md, section 2).
+
+5.5 Jitter against the transistors
+----------------------------------
+
+The model's jitter is set against the transistors' on the same stretch of
+2^15-1 by `make model-jitter`, which writes doc/model_jitter.md. The stream
+starts 1600 bits before the all-ones seed and the 600 bits from the seed on
+are measured, at 20 uA p-p with 100 ps edges, with the loops in acquisition
+(logic held in reset) or in tracking (track bridge held high) from the start.
+The transistor runs are the tracking bench at tt (extracted TIA), and the
+model runs with the parameters that the model bench fits at tt and at the
+same mean. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Mean (uA)
+     - Loops
+     - Model (UI p-p)
+     - Transistors (UI p-p)
+     - Difference (UI)
+   * - 10
+     - acquisition
+     - 0.236
+     - 0.263
+     - -0.027
+   * - 10
+     - tracking
+     - 0.029
+     - 0.028
+     - +0.002
+   * - 200
+     - acquisition
+     - 0.246
+     - 0.290
+     - -0.044
+   * - 200
+     - tracking
+     - 0.031
+     - 0.030
+     - +0.000
+
+The model agrees within 0.03 UI in tracking at both means and in
+acquisition at 10 uA. In acquisition at 200 uA it reads 0.044 UI low,
+because its limiting stages do not slow on edges that leave a deeply driven
+state as the transistor stages do, which adds 0.12 UI of spread between
+la2's input and la4 on transistors against 0.06 UI in the model. The eyes
+agree within 11 mV and neither view has a bit error.
+
+In tracking from the start, at equilibrium for a 100 uA mean, the model
+bench at each corner runs the whole 2^15-1 sequence and a run of 72 ones
+inserted in PRBS7 at a step of 25 ps, and prints the worse jitter, the
+lesser eye and the first bit, counted from the seed, of the sequence's worst
+600-bit window (tracking_jitter_ui, tracking_eye_mv, tracking_worst_bit).
 
 6 Curves
 ========
@@ -756,11 +817,15 @@ both loops must settle again (3.1 to 4.1 us from power-up, section 4).
 The long model eyes of section 5.4 show the effect. Over 32767 bits of the
 PRBS of 2^15-1, whose density of ones strays further from one half over a
 few hundred bits than PRBS7's, the offset loop's correction swings over
-11.8 mV against 2.0 mV for PRBS7, and the eye closes from 488.1 to
-474.5 mV, with no bit error.
+20.7 mV against 3.4 mV for PRBS7, and the jitter grows from 0.030 to
+0.274 UI, with no bit error. The model reads that jitter low by up to
+0.044 UI in acquisition (section 5.5).
 
-A slower tracking corner after a fast acquisition would widen the data that
-the chain suits, and is not built.
+In tracking, at the model bench's tracking corners (52.4 kHz for the
+dark-current loop and 64.6 kHz for the offset loop at tt), the model's
+jitter over the whole sequence and a 72-bit run of ones is at most
+0.054 UI at tt and 0.080 UI over the five corners (fast), with an eye of at
+least 449 mV (fast_hot).
 
 8 Layout
 ========

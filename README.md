@@ -66,7 +66,7 @@ signoff/tia.toml lists the TIA alone. Listed with no layout, dcc, la_stage, osc,
 
 Each block's benches were also run at the crossings of the specification's ranges, outside CI, by `make crossings`, which writes doc/crossings.md (extracted TIA). Every row is met at all 13 corners and crossings there, the model's agreement too (at most 1.65%, at ff, 1.98 V, -20 C with high passives). The model's runs there were made on commit 5e89469, the other benches' on commit 5022daa, whose circuits are the same. The least eye is 422.3 mV, at ss, 1.62 V, -20 C with low passives, where the eye bench with 20 fixed-seed mismatch samples, run once outside CI, gives 406.5 mV in its worst sample and no bit error. The least headroom is 67.2 mV, at the slow corner.
 
-The chain's real-number model (model/, SystemVerilog in Icarus) takes every parameter at the corner of its run from each block's own AC and DC runs, and its sine sweep gives the chain's -3 dB point. Its figures are listed in the following table, from the model bench of the same sign-off run (the transistors' column is the bench's own run of the chain_ac deck at a 100 uA mean).
+The chain's real-number model (model/, SystemVerilog in Icarus) takes every parameter at the corner of its run from each block's own AC, DC and step runs, and its sine sweep gives the chain's -3 dB point. Its figures are listed in the following table, from the model bench of the same sign-off run (the transistors' column is the bench's own run of the chain_ac deck at a 100 uA mean).
 
 | Corner | Model (MHz) | Transistors (MHz) | Error (%) |
 |---|---|---|---|
@@ -78,7 +78,9 @@ The chain's real-number model (model/, SystemVerilog in Icarus) takes every para
 
 Two circuit slips are planted by signoff in copies of the project, and each must fail its row: the dark-current transconductor's inputs swapped (startup row), and the la_stage input pair drawn at L = 1.5 um in place of 0.15 um (bandwidth row, 280 to 350 MHz at the five corners). Both are caught in the same sign-off run. Under the second, the model bench at tt reads 280.5 MHz against 1056.6 MHz on the clean design (`signoff sim` on a patched copy, design review, section 6).
 
-The long eyes run on the model by `make model-eye` (doc/model_eye.md, parameters of the model bench at tt) read 488.1 mV for 32767 bits of PRBS7 and 474.5 mV for 32767 bits of a PRBS of 2^15-1 at 1 Gb/s, with no bit error. The model's eye falls to 300 mV at 2.94 Gb/s.
+The long eyes run on the model by `make model-eye` (doc/model_eye.md, parameters of the model bench at tt, loops in acquisition) read 495.2 mV and 0.030 UI of jitter for 32767 bits of PRBS7, and 494.1 mV and 0.274 UI for 32767 bits of a PRBS of 2^15-1 at 1 Gb/s, with no bit error. The model's eye falls to 300 mV at 3.01 Gb/s.
+
+The model's jitter agrees with the transistors' within 0.03 UI on the 600 bits after the seed of 2^15-1 in tracking at 10 and 200 uA (0.029 against 0.028 UI, 0.031 against 0.030 UI) and in acquisition at 10 uA (0.236 against 0.263 UI), and reads 0.044 UI low in acquisition at 200 uA (0.246 against 0.290 UI), from `make model-jitter` (doc/model_jitter.md, tracking bench at tt on the extracted TIA, model bench at tt and each mean). In tracking, the model bench reads at most 0.080 UI of jitter and at least 449 mV of eye over the five corners, on the whole 2^15-1 sequence and a 72-bit run of ones (`signoff sim signoff/krait_rx.toml model --samples 0 -j 1` at each corner, outside CI).
 
 The datasheet is doc/datasheet.rst. Its curves (chain response, eyes at the typical corner, input noise density, supply rejection against frequency and the TIA's layout) are drawn into doc/plots/ by `make plots`, with gnuplot from the chain_ac, eye, noise and psr benches at tt (extracted TIA) and with the klayout module from the GDS that `signoff extract` writes.
 
@@ -135,8 +137,8 @@ The table below gives the wall time of one `signoff sim signoff/krait_rx.toml BE
 | dcc_loop | 5.4 s | 10 |
 | osc_loop | 4.8 s | 10 |
 | startup | 18 s | 10, plus 10 for the planted dark-current fault |
-| model | 51 s | 5 |
+| model | 114 s | 5 |
 | logic | 41 s | 1, plus 1 for the planted logic fault |
 | signoff/tia.toml, whole run | 16 s | 1 |
 
-The whole CI run of `.ci/run` on a clean clone of commit 5e89469 took 10 minutes 53 seconds on 8 cores and 77 core-minutes, against a budget of 100 core-minutes. The 80 mismatch eye runs take about a third of it. `make crossings` took 15 minutes on 4 cores (54 core-minutes) without the model bench, whose 13 runs there took 2 minutes 51 seconds on 4 cores, and the mismatch eye run at cold_rclow 9 minutes on 3 cores. `make model-eye` took 20 minutes on one core.
+The whole CI run of `.ci/run` on a clean clone of commit 5e89469 took 10 minutes 53 seconds on 8 cores and 77 core-minutes, against a budget of 100 core-minutes. The 80 mismatch eye runs take about a third of it. `make crossings` took 15 minutes on 4 cores (54 core-minutes) without the model bench, whose 13 runs there took 2 minutes 51 seconds on 4 cores, and the mismatch eye run at cold_rclow 9 minutes on 3 cores. `make model-eye` took 12 minutes on one core after `make model-fit` (2 minutes), and `make model-jitter` about 35 minutes with one run at a time, most of it in the four tracking runs on transistors. The model bench now runs the model in tracking on a whole 2^15-1 sequence at every corner, which adds about 60 s a corner.
