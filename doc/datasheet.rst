@@ -337,22 +337,37 @@ prefix (tia_zt_ohm, la1_gain and so on).
      - v = zt (i_in - i_sink) / (1 + s/(q w0) + s^2/w0^2)
      - zt_ohm, f0_hz, q
    * - la1 to la4, drv
-     - v = swing tanh(x / swing), x = gain (1 + s/wz) / (1 + s/(q w0) +
-       s^2/w0^2) v_in
-     - gain, fz_hz, f0_hz, q, swing_v
+     - v = swing tanh(u (1 + a u^2) / (1 + b u^2)), u = x / swing,
+       x = gain (1 + s/wz) / (1 + s/(q w0) + s^2/w0^2) v_in, and v moves by
+       at most the slew (la1 to la4)
+     - gain, fz_hz, f0_hz, q, swing_v, shape_num (a), shape_den (b),
+       slew_v_per_s
    * - dcc
-     - d(i_sink)/dt = (2 pi f_dcc / zt) v_tia
-     - dcc_corner_hz
+     - d(i_sink)/dt = (wi / zt) v_f, v_f = v_tia / (1 + s/wp), with wi set
+       so that the loop's high-pass falls 3 dB at f_dcc
+     - dcc_corner_hz, dcc_filter_hz, and their tracking pair
    * - osc
-     - d(x)/dt = 2 pi f_osc / (gain_la2 gain_la3 gain_la4) v_la4, and x is
-       subtracted at la2's input
-     - osc_corner_hz
+     - x = k v_la4 / (1 + s/wp), k = T0 / (gain_la2 gain_la3 gain_la4),
+       wp = 2 pi f_osc / sqrt((1 + T0)^2 - 2), and x is subtracted at la2's
+       input
+     - osc_corner_hz, osc_loop_gain (T0), osc_track_corner_hz
 
 The TIA needs its complex pole pair, because it peaks by about 1 dB and real
 poles cannot show that. Each stage needs its real zero, because the load's
 gate resistor makes a stage fall at 20 dB a decade above its peak. A zero
 frequency of 0 means that the fit found no zero, as for the driver, whose
 response is two real poles (q below 0.5) with the first near 6 GHz.
+
+A stage's gain rises with the signal before it limits, from 2.26 near zero
+to about 4 at la2 to la4, because the load of the side that turns off
+carries less current, and its output moves no faster than its tail current
+charges the load (3.0 to 3.7 V/ns for la2 to la4 at tt). The offset loop
+senses la4 as la4 limits it, so both set how far the loop follows
+unbalanced data. The dark-current loop is an integrator behind the RC
+low-pass of its input, and the offset loop a finite gain behind its filter,
+as in the circuits. While the track input is high each loop runs at its
+tracking corner, the dark-current loop with its own tracking pole and the
+offset loop at the same gain.
 
 5.2 Fit
 -------
@@ -373,6 +388,16 @@ span of its differential output (456 to 530 mV for la1, 507 to 594 mV for
 la2 to la4 and 234 to 261 mV for the driver into the line). For la1's sweep
 la2's input is held at the operating point, so that the offset loop does not
 pull la1's transfer back. The fit never reads the chain's response.
+
+Each loop's filter comes from the loop gain T = 1/h - 1 of the block's
+response h with its loop closed, up to a decade above the loop's corner:
+wi / (s (1 + s/wp)) for the TIA (1.73 MHz at tt and 100 uA) and
+T0 / (1 + s/wp) for la1 (T0 = 21.1). Each stage's shape comes from its DC
+sweep in 10 mV steps, by least squares on atanh(v/swing), and its slew from
+a transient of steps of +-0.3 V at la1's input through the chain. The same
+deck runs the TIA and la1 again with the track bridge held high
+(track_forced=1) for the tracking corners, 52.4 kHz (dark-current loop) and
+64.6 kHz (offset loop) at tt.
 
 The model then runs a small-signal sine sweep in Icarus (model/sweep_tb.sv),
 in 5% steps and then 0.25% steps across the -3 dB point, and the bench runs
@@ -569,6 +594,10 @@ model bench of that commit's sign-off run gave the same bandwidth errors.
      - 0.96
      - 0.29
 
+The limits' shapes and slews, the loops' filters and gain and the tracking
+corners were added to the model after that commit. The model bench prints
+every parameter with its figures at the corner of its run.
+
 5.3 Agreement
 -------------
 
@@ -612,30 +641,91 @@ Records too long for CI run on the model, by `make model-eye`, which writes
 doc/model_eye.md with every run, failures too. Its parameters are those of
 `make model-fit`, the model bench at tt (extracted TIA), and the
 photocurrent is 20 uA p-p on a 100 uA mean with 100 ps edges, as in the
-transistor eye bench. The results are listed in the following table.
+transistor eye bench, with the loops in acquisition. The long eyes run at a
+step of 25 ps (design note "Time step of the model's tracking runs"). The
+results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - Model run
      - Eye (mV)
+     - Jitter (UI p-p)
      - Bit errors
      - Offset loop correction (mV)
    * - PRBS7, 32767 bits at 1 Gb/s
-     - 488.1
+     - 495.2
+     - 0.030
      - 0
-     - -0.76 to 1.26
+     - -1.07 to 2.30
    * - PRBS of 2^15-1, 32767 bits at 1 Gb/s
-     - 474.5
+     - 494.1
+     - 0.274
      - 0
-     - -7.22 to 4.57
+     - -12.33 to 8.39
 
-The model's eye at 1 Gb/s is 488.1 mV against 515 mV on the transistors,
+The model's eye at 1 Gb/s is 495.2 mV against 515 mV on the transistors,
 because its driver limits at the swing of its DC sweep (248 mV differential
-peak). The
-rate was then raised in steps of 10% and 1% with PRBS7 of 2032 bits, and the
-model's eye falls to 300 mV at 2.94 Gb/s (doc/model_eye.md, section 2).
+peak). The rate was then raised in steps of 10% and 1% with PRBS7 of 2032
+bits at a step of 1 ps, and the model's eye falls to 300 mV at 3.01 Gb/s,
+while its jitter grows from 0.029 UI at 1 Gb/s to 0.38 UI there
+(doc/model_eye.md, section 2).
+
+5.5 Jitter against the transistors
+----------------------------------
+
+The model's jitter is set against the transistors' on the same stretch of
+2^15-1 by `make model-jitter`, which writes doc/model_jitter.md. The stream
+starts 1600 bits before the all-ones seed and the 600 bits from the seed on
+are measured, at 20 uA p-p with 100 ps edges, with the loops in acquisition
+(logic held in reset) or in tracking (track bridge held high) from the start.
+The transistor runs are the tracking bench at tt (extracted TIA), and the
+model runs with the parameters that the model bench fits at tt and at the
+same mean. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Mean (uA)
+     - Loops
+     - Model (UI p-p)
+     - Transistors (UI p-p)
+     - Difference (UI)
+   * - 10
+     - acquisition
+     - 0.236
+     - 0.263
+     - -0.027
+   * - 10
+     - tracking
+     - 0.029
+     - 0.028
+     - +0.002
+   * - 200
+     - acquisition
+     - 0.246
+     - 0.290
+     - -0.044
+   * - 200
+     - tracking
+     - 0.031
+     - 0.030
+     - +0.000
+
+The model agrees within 0.03 UI in tracking at both means and in
+acquisition at 10 uA. In acquisition at 200 uA it reads 0.044 UI low,
+because its limiting stages do not slow on edges that leave a deeply driven
+state as the transistor stages do, which adds 0.12 UI of spread between
+la2's input and la4 on transistors against 0.06 UI in the model. The eyes
+agree within 11 mV and neither view has a bit error.
+
+In tracking from the start, at equilibrium for a 100 uA mean, the model
+bench at each corner runs the whole 2^15-1 sequence and a run of 72 ones
+inserted in PRBS7 at a step of 25 ps, and prints the worse jitter, the
+lesser eye and the first bit, counted from the seed, of the sequence's worst
+600-bit window (tracking_jitter_ui, tracking_eye_mv, tracking_worst_bit).
 
 6 Curves
 ========
@@ -727,11 +817,15 @@ both loops must settle again (3.1 to 4.1 us from power-up, section 4).
 The long model eyes of section 5.4 show the effect. Over 32767 bits of the
 PRBS of 2^15-1, whose density of ones strays further from one half over a
 few hundred bits than PRBS7's, the offset loop's correction swings over
-11.8 mV against 2.0 mV for PRBS7, and the eye closes from 488.1 to
-474.5 mV, with no bit error.
+20.7 mV against 3.4 mV for PRBS7, and the jitter grows from 0.030 to
+0.274 UI, with no bit error. The model reads that jitter low by up to
+0.044 UI in acquisition (section 5.5).
 
-A slower tracking corner after a fast acquisition would widen the data that
-the chain suits, and is not built.
+In tracking, at the model bench's tracking corners (52.4 kHz for the
+dark-current loop and 64.6 kHz for the offset loop at tt), the model's
+jitter over the whole sequence and a 72-bit run of ones is at most
+0.054 UI at tt and 0.080 UI over the five corners (fast), with an eye of at
+least 449 mV (fast_hot).
 
 8 Layout
 ========
