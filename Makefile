@@ -47,7 +47,7 @@ build/rtl/los_ctrl.vvp: rtl/los_ctrl_cosim.sv rtl/los_ctrl.sv
 # TRACK_WORST_BIT is the first bit of the 600-bit window of 2^15-1 that the
 # model's tracking run finds worst at tt. Each window stream starts 1600
 # bits ahead of its window.
-TRACK_WORST_BIT ?= 0
+TRACK_WORST_BIT ?= 968
 PATTERN         := $(TCLSH) scripts/pattern.tcl
 SOURCE_DEFAULTS  = rate=1e9 edge=100p
 
@@ -131,7 +131,8 @@ plots: netlist doc/plots/tia_layout.png
 # ---------------------------------------------------------------------------
 CROSSING_CORNERS := tt slow cold fast fast_hot slow_rclow cold_rclow fast_hot_rchigh \
                     ss_rclow_hivdd ff_rchigh_cold ff_rchigh_hivdd sf_cold fs_cold
-CROSSING_BENCHES := tia_ac chain_ac eye noise psr headroom tia_loop dcc_loop osc_loop startup imon model
+CROSSING_BENCHES := tia_ac chain_ac eye noise psr headroom tia_loop dcc_loop osc_loop startup imon \
+                    los step_up step_down tracking model
 
 # One bench at one corner a call, one core a call, four calls at once. A call
 # that misses a row exits 1 and still leaves its table, which crossings.tcl
