@@ -45,8 +45,8 @@ build/rtl/los_ctrl.vvp: rtl/los_ctrl_cosim.sv rtl/los_ctrl.sv
 # Stimuli of the loss-of-signal and tracking benches
 # ---------------------------------------------------------------------------
 # TRACK_WORST_BIT is the first bit of the 600-bit window of 2^15-1 that the
-# model's tracking run finds worst at tt. Each window stream starts 1600
-# bits ahead of its window.
+# model's tracking run finds worst at tt. The worst window's stream starts
+# 5000 bits ahead of it, the seed window's 1600.
 TRACK_WORST_BIT ?= 968
 PATTERN         := $(TCLSH) scripts/pattern.tcl
 SOURCE_DEFAULTS  = rate=1e9 edge=100p
@@ -68,8 +68,8 @@ build/stim/step_down.inc: scripts/pattern.tcl scripts/prbs7.tcl
 
 build/stim/track15_worst.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	@mkdir -p build/stim
-	$(PATTERN) -out $@ -name track15_worst_source -order 15 -offset $$(( $(TRACK_WORST_BIT) - 1600 )) \
-	  -bits 2206 -segments "0 imean ipp" -parameters "imean=100u ipp=20u $(SOURCE_DEFAULTS)"
+	$(PATTERN) -out $@ -name track15_worst_source -order 15 -offset $$(( $(TRACK_WORST_BIT) - 5000 )) \
+	  -bits 5606 -segments "0 imean ipp" -parameters "imean=100u ipp=20u $(SOURCE_DEFAULTS)"
 
 build/stim/track15_seed.inc: scripts/pattern.tcl scripts/prbs7.tcl
 	@mkdir -p build/stim

@@ -1,13 +1,18 @@
 * ---------------------------------------------------------------------------
 * tracking.sp   2^15-1 window after the loops have switched to tracking
 * ---------------------------------------------------------------------------
-* The stream starts window_first bits ahead of the measured window, so that
-* LOS has cleared and the acquisition timer has run out before it. With
+* The stream starts window_first bits ahead of the measured window. LOS
+* clears near 0.3 us and the loops change to tracking 1 us later. They keep
+* the wander of acquisition at that moment and lose it with the tracking
+* time constant of about 3 us, so the window starts 3.7 us after the change,
+* where the loops track as in steady state. With
 * released=0 the logic stays in reset and the same window runs in
 * acquisition. seed_window=1 takes the window right after the all-ones seed
-* in place of the one that the model finds worst.
+* in place of the one that the model finds worst, 1600 bits into its stream,
+* for runs that hold one mode from the start.
 .param imean=100u ipp=20u rate=1e9
-.param window_first=1600 window_bits=600 seed_window=0
+.param seed_window=0 window_bits=600
+.param window_first={seed_window > 0 ? 1600 : 5000}
 .csparam rate={rate}
 .csparam window_start={window_first/rate}
 .csparam window_first={window_first}
