@@ -16,7 +16,7 @@ all: eye
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-STIMULI  := prbs7 los step_up step_down track15_worst track15_seed
+STIMULI  := prbs7 los los_levels step_up step_down track15_worst track15_seed
 
 netlist: $(SPICE) $(STIMULI:%=build/stim/%.inc) build/rtl/los_ctrl.vvp
 
@@ -55,6 +55,12 @@ build/stim/los.inc: scripts/pattern.tcl scripts/prbs7.tcl
 	@mkdir -p build/stim
 	$(PATTERN) -out $@ -name los_source -bits 1000 -segments "0 imean ipp 500 imean ipp_after" \
 	  -parameters "imean=100u ipp=16u ipp_after=4u $(SOURCE_DEFAULTS)"
+
+# PRBS7 of unit amplitude, which the level bench scales by its ramp
+build/stim/los_levels.inc: scripts/pattern.tcl scripts/prbs7.tcl
+	@mkdir -p build/stim
+	$(PATTERN) -out $@ -name unit_source -bits 2800 -segments "0 imean ipp" \
+	  -parameters "imean=0 ipp=2 $(SOURCE_DEFAULTS)"
 
 build/stim/step_up.inc: scripts/pattern.tcl scripts/prbs7.tcl
 	@mkdir -p build/stim
