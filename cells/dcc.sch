@@ -184,7 +184,7 @@ C {lab_pin.sym} 560 640 0 0 {name=l73 lab=VSS}
 T {9.7 kohm, 10x the sink degeneration} 610 660 0 0 0.2 0.2 {}
 T {Slew boost} 2000 -1320 0 0 0.4 0.4 {}
 L 4 2000 -1290 3600 -1290 {}
-T {Off within about 60 mV of balance (acquisition, tt), so it moves neither the loop corner nor the offset} 2000 -1270 0 0 0.2 0.2 {}
+T {Acquisition only. Off within about 50 mV of balance, so it moves neither the loop corner nor the offset} 2000 -1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 -680 0 0 {name=M19 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 -710 0 1 {name=lb1 lab=up_cmp}
 C {lab_pin.sym} 2020 -680 0 0 {name=lb2 lab=inp_lp}
@@ -217,72 +217,78 @@ T {18 kohm between the split sources, about 40 uS of boost at tt. Lower values l
 C {sky130_fd_pr/nfet_01v8.sym} 2270 -380 0 0 {name=M23 L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2290 -410 0 1 {name=lb20 lab=bs_a}
 C {lab_pin.sym} 2250 -380 0 0 {name=lb21 lab=IBN_DCC}
-C {lab_pin.sym} 2290 -350 0 1 {name=lb22 lab=VSS}
+C {lab_pin.sym} 2290 -350 0 1 {name=lb22 lab=boost_src}
 C {lab_pin.sym} 2290 -380 0 1 {name=lb23 lab=VSS}
-T {5.5 uA, a quarter of M7. Falls with the reference in tracking, so the boost there is a twelfth as strong} 2330 -360 0 0 0.2 0.2 {}
+T {5.5 uA, a quarter of M7} 2330 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2730 -380 0 0 {name=M24 L=2 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2750 -410 0 1 {name=lb24 lab=bs_b}
 C {lab_pin.sym} 2710 -380 0 0 {name=lb25 lab=IBN_DCC}
-C {lab_pin.sym} 2750 -350 0 1 {name=lb26 lab=VSS}
+C {lab_pin.sym} 2750 -350 0 1 {name=lb26 lab=boost_src}
 C {lab_pin.sym} 2750 -380 0 1 {name=lb27 lab=VSS}
 T {copy of M23} 2790 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -230 0 0 {name=M35 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -260 0 1 {name=lb28 lab=boost_src}
+C {lab_pin.sym} 2480 -230 0 0 {name=lb29 lab=TRACK_B}
+C {lab_pin.sym} 2520 -200 0 1 {name=lb30 lab=VSS}
+C {lab_pin.sym} 2520 -230 0 1 {name=lb31 lab=VSS}
+T {opens in tracking, so the tracking loop keeps its own slew} 2560 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2270 -1180 0 0 {name=M25 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2290 -1210 0 1 {name=lb28 lab=VDD}
-C {lab_pin.sym} 2250 -1180 0 0 {name=lb29 lab=ref_a}
-C {lab_pin.sym} 2290 -1150 0 1 {name=lb30 lab=ref_a}
-C {lab_pin.sym} 2290 -1180 0 1 {name=lb31 lab=VDD}
+C {lab_pin.sym} 2290 -1210 0 1 {name=lb32 lab=VDD}
+C {lab_pin.sym} 2250 -1180 0 0 {name=lb33 lab=ref_a}
+C {lab_pin.sym} 2290 -1150 0 1 {name=lb34 lab=ref_a}
+C {lab_pin.sym} 2290 -1180 0 1 {name=lb35 lab=VDD}
 T {diode of the up half, mirrored into the down threshold} 2330 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2730 -1180 0 0 {name=M26 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2750 -1210 0 1 {name=lb32 lab=VDD}
-C {lab_pin.sym} 2710 -1180 0 0 {name=lb33 lab=ref_b}
-C {lab_pin.sym} 2750 -1150 0 1 {name=lb34 lab=ref_b}
-C {lab_pin.sym} 2750 -1180 0 1 {name=lb35 lab=VDD}
+C {lab_pin.sym} 2750 -1210 0 1 {name=lb36 lab=VDD}
+C {lab_pin.sym} 2710 -1180 0 0 {name=lb37 lab=ref_b}
+C {lab_pin.sym} 2750 -1150 0 1 {name=lb38 lab=ref_b}
+C {lab_pin.sym} 2750 -1180 0 1 {name=lb39 lab=VDD}
 T {copy of M25} 2790 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 -1180 0 0 {name=M27 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 -1210 0 1 {name=lb36 lab=VDD}
-C {lab_pin.sym} 2020 -1180 0 0 {name=lb37 lab=ref_b}
-C {lab_pin.sym} 2060 -1150 0 1 {name=lb38 lab=up_cmp}
-C {lab_pin.sym} 2060 -1180 0 1 {name=lb39 lab=VDD}
+C {lab_pin.sym} 2060 -1210 0 1 {name=lb40 lab=VDD}
+C {lab_pin.sym} 2020 -1180 0 0 {name=lb41 lab=ref_b}
+C {lab_pin.sym} 2060 -1150 0 1 {name=lb42 lab=up_cmp}
+C {lab_pin.sym} 2060 -1180 0 1 {name=lb43 lab=VDD}
 T {twice M26. The up side conducts only once its half carries twice the other, about 60 mV at the filter, so no mismatch turns it on at balance} 2100 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 -1180 0 0 {name=M28 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 -1210 0 1 {name=lb40 lab=VDD}
-C {lab_pin.sym} 2940 -1180 0 0 {name=lb41 lab=ref_a}
-C {lab_pin.sym} 2980 -1150 0 1 {name=lb42 lab=dn_cmp}
-C {lab_pin.sym} 2980 -1180 0 1 {name=lb43 lab=VDD}
+C {lab_pin.sym} 2980 -1210 0 1 {name=lb44 lab=VDD}
+C {lab_pin.sym} 2940 -1180 0 0 {name=lb45 lab=ref_a}
+C {lab_pin.sym} 2980 -1150 0 1 {name=lb46 lab=dn_cmp}
+C {lab_pin.sym} 2980 -1180 0 1 {name=lb47 lab=VDD}
 T {copy of M27} 3020 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2040 -980 0 0 {name=M29 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 -1010 0 1 {name=lb44 lab=VDD}
-C {lab_pin.sym} 2020 -980 0 0 {name=lb45 lab=up_cmp}
-C {lab_pin.sym} 2060 -950 0 1 {name=lb46 lab=up_cmp}
-C {lab_pin.sym} 2060 -980 0 1 {name=lb47 lab=VDD}
+C {lab_pin.sym} 2060 -1010 0 1 {name=lb48 lab=VDD}
+C {lab_pin.sym} 2020 -980 0 0 {name=lb49 lab=up_cmp}
+C {lab_pin.sym} 2060 -950 0 1 {name=lb50 lab=up_cmp}
+C {lab_pin.sym} 2060 -980 0 1 {name=lb51 lab=VDD}
 T {takes what M19 carries beyond M27} 2100 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1810 -980 0 0 {name=M30 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1830 -1010 0 1 {name=lb48 lab=VDD}
-C {lab_pin.sym} 1790 -980 0 0 {name=lb49 lab=up_cmp}
-C {lab_pin.sym} 1830 -950 0 1 {name=lb50 lab=SINK_G}
-C {lab_pin.sym} 1830 -980 0 1 {name=lb51 lab=VDD}
+C {lab_pin.sym} 1830 -1010 0 1 {name=lb52 lab=VDD}
+C {lab_pin.sym} 1790 -980 0 0 {name=lb53 lab=up_cmp}
+C {lab_pin.sym} 1830 -950 0 1 {name=lb54 lab=SINK_G}
+C {lab_pin.sym} 1830 -980 0 1 {name=lb55 lab=VDD}
 T {twice M29, up to 10 uA into SINK_G} 1870 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 -980 0 0 {name=M31 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 -1010 0 1 {name=lb52 lab=VDD}
-C {lab_pin.sym} 2940 -980 0 0 {name=lb53 lab=dn_cmp}
-C {lab_pin.sym} 2980 -950 0 1 {name=lb54 lab=dn_cmp}
-C {lab_pin.sym} 2980 -980 0 1 {name=lb55 lab=VDD}
+C {lab_pin.sym} 2980 -1010 0 1 {name=lb56 lab=VDD}
+C {lab_pin.sym} 2940 -980 0 0 {name=lb57 lab=dn_cmp}
+C {lab_pin.sym} 2980 -950 0 1 {name=lb58 lab=dn_cmp}
+C {lab_pin.sym} 2980 -980 0 1 {name=lb59 lab=VDD}
 T {copy of M29} 3020 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3190 -980 0 0 {name=M32 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3210 -1010 0 1 {name=lb56 lab=VDD}
-C {lab_pin.sym} 3170 -980 0 0 {name=lb57 lab=dn_cmp}
-C {lab_pin.sym} 3210 -950 0 1 {name=lb58 lab=dn_n}
-C {lab_pin.sym} 3210 -980 0 1 {name=lb59 lab=VDD}
+C {lab_pin.sym} 3210 -1010 0 1 {name=lb60 lab=VDD}
+C {lab_pin.sym} 3170 -980 0 0 {name=lb61 lab=dn_cmp}
+C {lab_pin.sym} 3210 -950 0 1 {name=lb62 lab=dn_n}
+C {lab_pin.sym} 3210 -980 0 1 {name=lb63 lab=VDD}
 T {copy of M31} 3250 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3190 -680 0 0 {name=M33 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3210 -710 0 1 {name=lb60 lab=dn_n}
-C {lab_pin.sym} 3170 -680 0 0 {name=lb61 lab=dn_n}
-C {lab_pin.sym} 3210 -650 0 1 {name=lb62 lab=VSS}
-C {lab_pin.sym} 3210 -680 0 1 {name=lb63 lab=VSS}
+C {lab_pin.sym} 3210 -710 0 1 {name=lb64 lab=dn_n}
+C {lab_pin.sym} 3170 -680 0 0 {name=lb65 lab=dn_n}
+C {lab_pin.sym} 3210 -650 0 1 {name=lb66 lab=VSS}
+C {lab_pin.sym} 3210 -680 0 1 {name=lb67 lab=VSS}
 T {pulls dn_n to VSS while the boost is off} 3250 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3420 -680 0 0 {name=M34 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3440 -710 0 1 {name=lb64 lab=SINK_G}
-C {lab_pin.sym} 3400 -680 0 0 {name=lb65 lab=dn_n}
-C {lab_pin.sym} 3440 -650 0 1 {name=lb66 lab=VSS}
-C {lab_pin.sym} 3440 -680 0 1 {name=lb67 lab=VSS}
+C {lab_pin.sym} 3440 -710 0 1 {name=lb68 lab=SINK_G}
+C {lab_pin.sym} 3400 -680 0 0 {name=lb69 lab=dn_n}
+C {lab_pin.sym} 3440 -650 0 1 {name=lb70 lab=VSS}
+C {lab_pin.sym} 3440 -680 0 1 {name=lb71 lab=VSS}
 T {twice M33, up to 12 uA out of SINK_G} 3480 -660 0 0 0.2 0.2 {}

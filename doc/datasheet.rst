@@ -63,8 +63,8 @@ devices.
        on INB, degenerated sinks on IN and INB
      - 1720 ohm differential, pole pair at 856 MHz with Q 0.94
    * - dcc
-     - RC low-pass of the TIA outputs, error transconductor, hold capacitor
-       at the IN sink gate
+     - RC low-pass of the TIA outputs, error transconductor, slew boost
+       that is off near balance, hold capacitor at the IN sink gate
      - high-pass corner 0.45 MHz
    * - la_stage (la1 to la4)
      - Regular-Vt NMOS pair (300/0.15), 2 mA tail, lvt active-inductor
