@@ -525,3 +525,229 @@ model --corner tt --samples 0`) moves as listed in the following table.
      - 0.74
      - -50.3%
 
+7 Tracking loops, loss of signal, squelch and the mean-current monitor
+======================================================================
+
+The loops gained an acquisition and a tracking mode, the chain gained a
+loss-of-signal detector with squelch and a mean-current monitor, and the
+logic that switches them runs in the benches (the plan, section 9). The plan
+for this work and the landed chain's runs on long data were checked as in
+section 1, which gave RV6, RV7 and DR12 to DR16 (the design review of the
+plan). Every chain bench named below runs on the extracted TIA with the
+other blocks from their schematics.
+
+The findings are listed in the following table, with the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV6
+     - On 600 bits of 2^15-1 whose 100-bit windows hold 17% to 39% ones,
+       the loops follow the density of ones and give 0.30 to 0.37 UI of
+       jitter at tt and cold (extracted TIA), and a 72-bit run of equal
+       bits gives 0.18 to 0.29 UI, with open eyes. The datasheet called the chain fit for
+       scrambled data from the model's eye alone, which measures no jitter.
+     - high
+     - Both loops have an acquisition and a tracking mode (DR12). The model
+       has each loop's tracking corner and a jitter figure on its long
+       eyes, and the datasheet states the chain's fitness from the jitter
+       measured in tracking.
+     - tracking and tracking_errors rows (tracking bench at tt and fast,
+       100 uA mean), tracking_model_jitter and tracking_model_eye rows
+       (model bench, every corner's fit)
+   * - DR12
+     - The offset loop has finite gain, so a tenfold cut of its gain to
+       slow it leaves 1 + T0 near 1.5, and its worst settled offset at
+       fast_hot rises from 1.23 uA to about 7 uA at the input.
+     - high
+     - The dark-current loop slows tenfold by its transconductor's bias,
+       with a weak-inversion pair and switched mirror degeneration. The
+       offset loop keeps its gain and slows by a longer filter time
+       constant, from the filter resistors R5 and R6 of eight times R1,
+       which transmission gates bypass in acquisition. No hold capacitor
+       is switched.
+     - track_stability_dcc and track_stability_osc rows (loop benches with
+       track_forced=1), offset_tracking row (20 samples, five corners)
+   * - DR13
+     - Across the 4 to 10 uA p-p assert window la2 carries 11 to 46 mV
+       peak, and a square-law rectifier there gives about 3.1 mV, no more
+       than its own mismatch. A sample two sigma high at fast_hot asserts
+       at 16.5 uA p-p, so a 16 uA signal never clears LOS.
+     - high
+     - sigdet has a preamplifier, AC coupling, a rectifier and a low-pass
+       on la2, the same preamplifier and rectifier on a level ladder for
+       the reference, and two comparators.
+     - los_hysteresis row (levels bench), los_clear and los_set rows and
+       their mismatch rows with 20 samples at tt and fast_hot (LOS bench)
+   * - DR14
+     - IMON reads the IN sink minus the INB sink, which also carries the
+       dark-current transconductor's offset over Zt. About 7 mV of offset
+       (one sigma) makes IMON read 1.00 +- 0.40 uA at a 10 uA mean against
+       +-0.25 uA, and no row bounds it.
+     - medium
+     - The transconductor is sized for about 1 mV (one sigma). imon reads
+       scaled copies of the IN and INB sinks and outputs their difference.
+     - imon row, imon_mismatch row with 20 samples at tt and fast_hot
+       (imon bench)
+   * - DR15
+     - A DC-coupled detector reads a saturated chain as signal. With light
+       returning from dark to 200 uA it clears LOS while the dark-current
+       loop still carries about 57 uA of error, and with light lost while
+       tracking at 200 uA it reads signal for about 15 us, so the loops
+       stay in tracking.
+     - high
+     - The AC-coupled detector of DR13 reads a saturated chain as no
+       signal, so LOS sets and the logic returns the loops to acquisition.
+       Both steps of the mean have their own bench.
+     - squelch_release_step and squelch_release_step_errors rows (step_up
+       bench), los_mean_step and los_mean_step_acquisition rows (step_down
+       bench), at tt and slow
+   * - DR16
+     - los_clear and los_set as planned need 180 core-minutes, which with
+       the existing 77 to 132 core-minutes passes the 240 core-minutes of
+       8 cores for 30 minutes, and a 2-core machine allows about 160.
+     - medium
+     - One LOS run a sample serves los_clear, squelch, squelch_release and
+       los_set, with the mismatch samples at one mean. The eye bench runs
+       at a 20 ps maximum step. Mismatch runs that still do not fit become
+       make targets.
+     - run times in section 4 of the README, CI time of the whole run
+   * - RV7
+     - The model read 0.137 UI of jitter on 2^15-1 in acquisition at tt
+       and 10 uA where the transistors read 0.263 UI (tracking bench,
+       extracted TIA), so a tracking_model figure would stand for about
+       half the transistors' jitter.
+     - medium
+     - The model's stages and loops are mended as section 4 gives, each
+       loop has its tracking corner, and the model's jitter is set against
+       the transistors' in both modes.
+     - `make model-jitter`, tracking_model_jitter and tracking_model_eye
+       rows, the krait-rx datasheet, section 5.5
+
+RV6 held and is fixed by the two modes of DR12. The logic changes the loops
+to tracking 1 us after LOS clears, and the tracking bench measures the
+600 bits of 2^15-1 that the model finds worst at tt from 3.7 us after that
+change (design note "Tracking window taken too soon after the change to
+tracking"). At tt and a 100 uA mean the window reads 0.0432 UI of jitter
+with no bit error, against the tracking row's 0.15 UI. The row also runs
+at fast, the model's worst corner, whose transistor figure is not given
+here. On the window after the seed with one mode held from the start, the
+transistors' jitter falls from 0.263 UI in acquisition to 0.028 UI in
+tracking at 10 uA, and from 0.290 to 0.030 UI at 200 uA (tracking bench at
+tt, `make model-jitter`). In tracking the model bench reads at most
+0.054 UI at tt and 0.080 UI over the five corners (fast), with an eye of at
+least 449 mV (fast_hot), against the 0.1 UI and 300 mV of
+tracking_model_jitter and tracking_model_eye (model, every corner's fit).
+Section 7 of the datasheet states the chain's fitness for scrambled data
+from these figures.
+
+DR12 held and is fixed without switching either hold capacitor, which would
+step the sink gate or the offset current. In the loop benches at tt
+(dcc_loop and osc_loop, with track_forced=1 for tracking) the
+dark-current loop crosses unity gain at 0.52 MHz with 74 degrees of phase
+margin in acquisition and at 52 kHz with 83 degrees in tracking. The offset
+loop crosses at 0.53 MHz with 92 degrees in acquisition and at 62.6 kHz in
+tracking. Its phase margin in tracking is held by track_stability_osc and
+is not quoted here. Because the offset loop keeps its gain, its residual
+offset is unchanged in tracking. The offset_tracking row (psr bench with
+track_forced=1, 20 samples at the five corners) reads at most 0.20 uA at tt
+and 0.45 uA at fast_hot, against 2 uA.
+
+DR13 held and is fixed by the detector of the plan, section 9.2. The
+preamplifier lifts la2's signal clear of the rectifier's square-law region,
+and the coupling near 1 MHz removes any static level at la2. The reference
+chain on the ladder matches the signal chain, so gain and temperature
+cancel in the two levels. The ladder's deassert taps sit 1.625 times the
+assert taps, and the ratio of the two levels reads 1.54 to 1.65 over the
+five corners (sigdet bench, schematic, outside sign-off). The detector's
+design failures are kept in its design notes, among them "Detector
+rectifier in its square-law region at fast_hot" and "Detector deassert
+ratio at the cold corner". The los_hysteresis row comes from the levels
+bench (benches/los_levels.sp). At tt the assert level, the deassert level
+and their ratio read @@FIG-LEVELS@@. The LOS bench serves los_clear and
+los_set at every corner and both means, and their mismatch rows with
+20 samples at tt and fast_hot at a 10 uA mean.
+
+DR14 held and is fixed for the transconductor, whose offset of about 1 mV
+(one sigma) now adds about 0.05 uA at IMON. imon copies a tenth of each sink
+at the same gate and degeneration, and a small amplifier holds both copies
+at one drain voltage (design note "Monitor mirror errors from unequal drain
+voltages"). The imon row is met at tt, where the worst error uses 0.12 of
+its allowance (imon bench). The imon_mismatch row is not yet met and is on
+the pending list (signoff/pending). Its worst samples read 0.77 to 0.91 uA
+at 10 and 50 uA mean, against 0.25 and 0.45 uA (imon bench, 20 samples at
+tt and fast_hot). The error comes from the TIA's own input offset, the
+mismatch of its feedback resistors and that of each sink against its copy,
+which DR14 did not name (design note "Monitor error set by the TIA's own
+offset"). Holding the row needs the drawn TIA's sinks and input pair to
+match about three times better.
+
+DR15 held and is fixed by the AC coupling of DR13. A chain that stays
+saturated for longer than the coupling's time constant gives the rectifier
+no signal.
+The step_up bench takes the mean from dark to 200 uA with 20 uA p-p and
+measures the eye and the bit errors from 100 ns after LOS falls, across the
+change to tracking. The step_down bench removes the light from a 200 uA
+mean while the loops track, and measures LOS against the chain's saturation
+and the delay of the return to acquisition. Both run at tt and at slow,
+where the dark-current loop is slowest (0.39 MHz at 10 uA). They read
+@@FIG-STEPS@@.
+
+DR16 held and is fixed. The LOS bench runs one transient a sample, with
+0.5 us of signal and 0.5 us after the loss at a 20 ps maximum step, the
+clock at 40 MHz and SQ_EN high, and a run takes about 130 to 150 s. The
+mismatch samples run at the 10 uA mean only, and squelch_release takes its
+eye from the nominal runs. The eye bench, most of the run's cost, moved to a
+20 ps maximum step after runs at 5, 10, 20 and 50 ps (design note "Eye
+bench step lengthened to 20 ps"). No existing row left CI. Mismatch runs
+that still do not fit the budget become make targets whose results are
+recorded. The whole CI run takes @@FIG-CI@@ core-minutes, against about 160
+on the slowest machine.
+
+RV7 held. Section 4 gives the model's mends. In `make model-jitter` the
+model (parameters fitted at tt) and the tracking bench at tt run the same
+600 bits after the seed of 2^15-1. They agree within 0.03 UI in three of
+the four cases, which are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 20 24 24
+
+   * - Mean (uA)
+     - Loops
+     - Model (UI p-p)
+     - Transistors (UI p-p)
+     - Within 0.03 UI
+   * - 10
+     - acquisition
+     - 0.2364
+     - 0.2631
+     - yes
+   * - 10
+     - tracking
+     - 0.0292
+     - 0.0277
+     - yes
+   * - 200
+     - acquisition
+     - 0.2457
+     - 0.2898
+     - no
+   * - 200
+     - tracking
+     - 0.0307
+     - 0.0303
+     - yes
+
+In acquisition at 200 uA the model reads 0.044 UI low, so the agreement
+there is not yet met and is on the pending list (signoff/pending). Both
+tracking cases agree, and the tracking_model_jitter and tracking_model_eye
+rows rest on the model in tracking. The krait-rx datasheet, section 5.5
+(Jitter against the transistors), states the agreement.
