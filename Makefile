@@ -153,6 +153,23 @@ crossings: netlist layout
 	     > "build/signoff/crossings-$$0.$$1.log" 2>&1; echo "crossings $$0 $$1: exit $$?"'
 	$(TCLSH) scripts/crossings.tcl
 
+# ---------------------------------------------------------------------------
+# LOS mismatch, outside CI
+# ---------------------------------------------------------------------------
+LOS_MISMATCH_RUNS ?= build/los_mismatch
+LOS_MISMATCH_J    ?= 4
+
+# A corner whose row misses still leaves its values, which the record shows.
+.PHONY: los-mismatch
+los-mismatch: netlist layout
+	@mkdir -p $(LOS_MISMATCH_RUNS)
+	@for corner in tt fast_hot; do \
+	  signoff sim benches/los_mismatch.toml los --corner $$corner --samples 20 --at imean=10u \
+	    -j $(LOS_MISMATCH_J) --out $(LOS_MISMATCH_RUNS)/$$corner > $(LOS_MISMATCH_RUNS)/$$corner.log 2>&1; \
+	  echo "los-mismatch $$corner: exit $$?"; \
+	done
+	$(TCLSH) scripts/los_mismatch.tcl $(LOS_MISMATCH_RUNS) doc/los_mismatch.md
+
 unit:
 	$(TCLSH) tests/unit/all.tcl
 
