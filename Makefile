@@ -51,23 +51,23 @@ TRACK_WORST_BIT ?= 968
 PATTERN         := $(TCLSH) scripts/pattern.tcl
 SOURCE_DEFAULTS  = rate=1e9 edge=100p
 
-build/stim/los.inc: scripts/pattern.tcl scripts/prbs7.tcl
+build/stim/los.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	@mkdir -p build/stim
 	$(PATTERN) -out $@ -name los_source -bits 1000 -segments "0 imean ipp 500 imean ipp_after" \
 	  -parameters "imean=100u ipp=16u ipp_after=4u $(SOURCE_DEFAULTS)"
 
 # PRBS7 of unit amplitude, which the level bench scales by its ramp
-build/stim/los_levels.inc: scripts/pattern.tcl scripts/prbs7.tcl
+build/stim/los_levels.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	@mkdir -p build/stim
 	$(PATTERN) -out $@ -name unit_source -bits 2800 -segments "0 imean ipp" \
 	  -parameters "imean=0 ipp=2 $(SOURCE_DEFAULTS)"
 
-build/stim/step_up.inc: scripts/pattern.tcl scripts/prbs7.tcl
+build/stim/step_up.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	@mkdir -p build/stim
 	$(PATTERN) -out $@ -name step_up_source -bits 3500 -segments "0 0 0 100 imean ipp" \
 	  -parameters "imean=200u ipp=20u $(SOURCE_DEFAULTS)"
 
-build/stim/step_down.inc: scripts/pattern.tcl scripts/prbs7.tcl
+build/stim/step_down.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	@mkdir -p build/stim
 	$(PATTERN) -out $@ -name step_down_source -bits 2200 -segments "0 imean ipp 1600 0 0" \
 	  -parameters "imean=200u ipp=20u $(SOURCE_DEFAULTS)"
@@ -77,7 +77,7 @@ build/stim/track15_worst.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	$(PATTERN) -out $@ -name track15_worst_source -order 15 -offset $$(( $(TRACK_WORST_BIT) - 5000 )) \
 	  -bits 5606 -segments "0 imean ipp" -parameters "imean=100u ipp=20u $(SOURCE_DEFAULTS)"
 
-build/stim/track15_seed.inc: scripts/pattern.tcl scripts/prbs7.tcl
+build/stim/track15_seed.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	@mkdir -p build/stim
 	$(PATTERN) -out $@ -name track15_seed_source -order 15 -offset -1600 \
 	  -bits 2206 -segments "0 imean ipp" -parameters "imean=100u ipp=20u $(SOURCE_DEFAULTS)"
