@@ -28,13 +28,23 @@ stage lies inside it. A CML driver (drv) with 50 ohm poly back-terminations
 drives the line. All bias currents are mirrored from a 100 uA reference at
 IBIAS.
 
-The block diagram below shows the chain and its two loops.
+A signal detector (sigdet) on la2's outputs and the logic (los_ctrl) report
+a lost signal on LOS, and while SQ_EN is high a lost signal also squelches
+the driver. The same logic runs both loops in one of two modes. In
+acquisition their corners lie near 0.5 MHz, so that power-up and the return
+of a signal settle within a few microseconds. In tracking their corners fall
+to about a tenth, so that scrambled data moves the decision threshold
+little (section 7). A mean-current monitor (imon) delivers the mean
+photocurrent over 10 at IMON.
+
+The block diagram below shows the chain, its two loops, the detector, the
+logic and the monitor.
 
 ::
 
             VPD (clean)
               |
-             PD 400f                 dcc: RC low-pass, transconductor, hold cap
+             PD 400f         dcc: RC low-pass, transconductor, slew boost, hold cap
               |                 +----------------------------------------------------+
      IN ------+--[sink]-----+   |                                                    |
                             |   v                                                    |
@@ -42,13 +52,24 @@ The block diagram below shows the chain and its two loops.
      dummy 400f ---INB-|   tia   |===>| la  |==>| la  |==>| la  |==>| la  |==>| drv |==> 100 ohm
      + matched sink    |  Rf 2k  |    |  1  |   |  2  |   |  3  |   |  4  |   | 50R |    OUTN
      at 100 uA         +---------+    +-----+   +-----+   +-----+   +-----+   +-----+
-                                         ^                             |
-                                         +------------ osc <-----------+
-     IBIAS --> bias --> tails, bleeds, cascode, INB sink, loop biases
+                                         ^         |                   |         ^
+                                         +---------|-------- osc <-----+         | sq
+                                                   v                             |
+     LOS_LEVEL1, LOS_LEVEL0 ------------------> sigdet                           |
+                                            det_lo | det_hi                      |
+                                                   v                             |
+     CLK, RST_N, SQ_EN --------------------> logic_io, los_ctrl -----------------+
+                                              |           |
+                                          LOS v           v track, to dcc and osc
+
+     sink gates --> imon, 1/10 copies of both sinks --> IMON (mean photocurrent / 10)
+     IBIAS --> bias --> tails, bleeds, cascode, INB sink, loop biases, sigdet, imon
 
 The blocks and their main devices are listed in the following table. Each
 block is one xschem cell in cells/, with the reasons for its sizes beside the
-devices.
+devices. The figures of the chain's blocks are the model bench's fits at tt
+on the extracted TIA (section 5.2), and those of sigdet, imon and the logic
+come from the runs of section 1.1.
 
 .. list-table::
    :header-rows: 1
@@ -56,32 +77,398 @@ devices.
 
    * - Block
      - Circuit
-     - Main figures (tt, model bench fit, extracted TIA)
+     - Main figures (tt)
    * - tia
      - Two halves of lvt input NMOS, lvt cascode and res_high_po load with a
        PMOS bleed, 2 kohm res_high_po feedback resistors, 400 fF MIM dummy
        on INB, degenerated sinks on IN and INB
      - 1720 ohm differential, pole pair at 856 MHz with Q 0.94
    * - dcc
-     - RC low-pass of the TIA outputs, error transconductor, slew boost
-       that is off near balance, hold capacitor at the IN sink gate
-     - high-pass corner 0.45 MHz
+     - RC low-pass of the TIA outputs, weak-inversion error transconductor
+       whose tail falls about tenfold and whose mirror gains 3 Mohm of
+       degeneration in tracking, slew boost that is off near balance and in
+       tracking, 5 pF hold capacitor at the IN sink gate, floor clamp for
+       power-up
+     - high-pass corner 0.45 MHz in acquisition, 52.4 kHz in tracking
    * - la_stage (la1 to la4)
      - Regular-Vt NMOS pair (300/0.15), 2 mA tail, lvt active-inductor
        loads with poly gate resistors, PMOS bleeds, 1.4 kohm across the
        outputs
      - gain 2.26 to 2.38, section zero 1.28 to 2.14 GHz
    * - osc
-     - RC low-pass (5.8 pF MIM) of la4's outputs, transconductor injecting
-       into la1's outputs
-     - high-pass corner 0.57 MHz
+     - Preamplifier, RC low-pass (5.8 pF MIM) of la4's outputs with a series
+       resistor of eight times the filter resistor that a transmission gate
+       bypasses in acquisition, transconductor injecting into la1's outputs
+     - high-pass corner 0.57 MHz in acquisition, 64.6 kHz in tracking
    * - drv
-     - lvt CML pair, 10 mA tail, two 50 ohm poly back-terminations
+     - lvt CML pair, 10 mA tail, two 50 ohm poly back-terminations, squelch
+       device M6 (gate SQ) that steers the whole tail to OUTP, and its off
+       copy M7 on OUTN
      - gain 1.67 into the line
+   * - sigdet
+     - Preamplifier on la2's outputs, AC coupling at 1.5 MHz, full-wave
+       rectifier and 40 ns low-pass, reference preamplifiers and rectifiers
+       on a resistor ladder for the assert and deassert references, level
+       select
+       from LOS_LEVEL1 and LOS_LEVEL0, two comparators with CMOS outputs
+       (det_lo, det_hi)
+     - 573 uA of supply current, 10.7 fF on each la2 output
+   * - imon
+     - Copies of the IN and INB sinks at 1/10, an amplifier
+       that holds both copies at one drain voltage, and a mirror that
+       delivers their difference
+     - mean photocurrent / 10, error 0.12 of its allowance
+   * - los_ctrl, logic_io
+     - los_ctrl is synthesisable SystemVerilog with input synchronisers,
+       the assert and deassert counters, the acquisition timer and the LOS,
+       sq and track registers. logic_io holds buffers of kit inverters on
+       every logic pin and output, and the bridges to los_ctrl, which runs
+       in Icarus by d_cosim in the benches.
+     - 40 MHz clock, LOS after 8 clock periods, tracking 1 us after LOS
+       clears
    * - bias
-     - Mirrors from IBIAS to every tail, bleed, cascode, the INB sink and
-       both loops
+     - Mirrors from IBIAS to every tail, bleed, cascode, the INB sink, both
+       loops, sigdet and imon
      - no self-biased core
+
+1.1 Loss of signal, squelch and loop modes
+------------------------------------------
+
+The detector senses la2's outputs. Across the assert window of 4 to
+10 uA p-p they swing too little for a MOS rectifier alone, so a two-stage
+preamplifier lifts the signal clear of the rectifier's square-law region. Its output is AC coupled at 1.5 MHz, so a
+static offset at la2, and a chain held saturated by a step of the mean
+photocurrent, read as no signal. A full-wave rectifier and a 40 ns low-pass
+give the signal's level. Reference preamplifiers and rectifiers of the same
+form, driven from a resistor ladder, give the assert and deassert
+references, so that gain and temperature largely cancel in both levels. The references stay DC coupled, because
+the ladder's DC step cannot pass a coupling capacitor, and the signal's
+coupling is biased at the assert reference's common mode. Two comparators
+with about 3 mV of hysteresis drive det_lo, high while the signal lies
+above the assert level, and det_hi, high while it lies above the deassert
+level.
+
+The detector's 20 uA bias (IBN_SIGDET) flows through the ladder, so no
+mirror error scales the levels, which track the TIA's poly resistors.
+LOS_LEVEL1 and LOS_LEVEL0 select the taps of the following table, in units
+of about 1 kohm. Each code raises both taps by about 1.41, and every
+deassert tap sits about 1.62 times its assert tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 26 26
+
+   * - Code
+     - LOS_LEVEL1
+     - LOS_LEVEL0
+     - Assert tap (units)
+     - Deassert tap (units)
+   * - 0
+     - 0
+     - 0
+     - 8
+     - 13
+   * - 1
+     - 0
+     - 1
+     - 11
+     - 18
+   * - 2
+     - 1
+     - 0
+     - 16
+     - 26
+   * - 3
+     - 1
+     - 1
+     - 23
+     - 37
+
+los_ctrl samples det_lo, det_hi and SQ_EN on CLK at 40 MHz, each through
+two flip-flops, because none of them is related to the clock. LOS is set
+once det_lo has been low for 8 consecutive clock periods and cleared once
+det_hi has been high for 8, so a signal between the two levels keeps the
+present state. With the synchroniser, LOS follows a change of the detector
+by 10 clock periods (250 ns). A detector that reads below the assert level
+and above the deassert level at once can only be faulty, and then LOS is
+set.
+
+The loops run in acquisition after reset and whenever LOS is high. The
+acquisition timer holds acquisition for 40 clock periods (1 us) after LOS
+clears, and track then rises and the loops change to tracking. track falls
+one clock period after LOS is set, so a lost signal returns the loops to
+acquisition within 25 ns. sq follows LOS one clock period later while the
+synchronised SQ_EN is high. RST_N low resets the logic at once, with or
+without a clock, to LOS high, sq low and the loops in acquisition. The
+release of RST_N is synchronised and takes effect on the second CLK edge.
+
+The registers of los_ctrl are listed in the following table, at the
+default counts (ASSERT_COUNT and DEASSERT_COUNT of 8, ACQUIRE_COUNT of 40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 56
+
+   * - Register
+     - Bits
+     - Reset
+     - Function
+   * - reset_stages
+     - 2
+     - 0
+     - Reset synchroniser. RST_N clears it at once, and it fills with ones
+       on the next two CLK edges.
+   * - first_stage, second_stage
+     - 3 each
+     - 0
+     - Two-flop synchronisers of SQ_EN, det_hi and det_lo
+   * - quiet_count
+     - 3
+     - 0
+     - Consecutive samples with det_lo low, cleared by det_lo high, held at 7
+   * - active_count
+     - 3
+     - 0
+     - Consecutive samples with det_hi high, cleared by det_hi low, held at
+       7
+   * - los
+     - 1
+     - 1
+     - Set by the 8th sample with det_lo low, cleared by the 8th with det_hi
+       high. Setting wins.
+   * - acquire_count
+     - 6
+     - 0
+     - Clock periods since LOS cleared, held at 0 while LOS or track is high
+   * - track
+     - 1
+     - 0
+     - Set on the 40th clock period with LOS low, cleared one period after
+       LOS is set
+   * - sq
+     - 1
+     - 0
+     - LOS and the synchronised SQ_EN, one clock period later
+
+While sq is high, the driver's M6 lifts the tail above the input pair's off
+level and takes the whole 10 mA tail through OUTP's termination, so OUTN
+stays above OUTP and the line sees no crossing. M7, an off copy of M6 on
+OUTN, keeps the two outputs' capacitance equal. With SQ_EN low, LOS is
+still reported and the output is never squelched.
+
+track switches both loops without switching either hold capacitor, because
+switching a capacitor would step the sink gate or the offset current. In
+the dark-current loop it cuts the transconductor's tail about tenfold and
+adds 3 Mohm to its mirror's degeneration, sized so that the change of mode
+puts almost no charge on the hold capacitor. In the offset loop it opens the
+gate across the series filter resistor, which slows the filter about
+ninefold at the same loop gain, so the residual offset is the same in both
+modes. In acquisition the dark-current loop's slew boost adds up to 10 uA
+into the sink gate and 12 uA out of it while the filtered TIA output lies
+more than about 50 mV from balance, which shortens power-up. The boost is
+off near balance, so it moves neither the loop corner nor the offset, and
+it is off in tracking, so the tracking loop keeps its own slew.
+
+imon copies the IN and INB sinks at 1/10, at the same gate and
+degeneration, and an amplifier holds both copies at one drain voltage.
+The IN sink carries the mean photocurrent plus 100 uA and the INB sink
+100 uA, so the difference of the copies, which a mirror delivers at IMON, is
+the mean photocurrent over 10. IMON is a current output into a load to VSS
+of up to 20 kohm. Its error must stay within 5% plus 0.2 uA of the mean
+photocurrent over 10.
+
+los_ctrl is written to be synthesised. In the benches it runs in Icarus by
+ngspice's d_cosim inside logic_io, whose buffers of kit inverters meet every
+bridge, so no ideal source drives an analog node. Icarus runs only once in
+an ngspice process, so decks of more than one analysis (the AC, noise,
+supply rejection, imon, loop and model block decks) hold the logic's
+outputs at their reset levels instead (design note "Logic co-simulation runs
+once in an ngspice process"), and the loop and supply rejection benches
+reach tracking by holding the track bridge high (track_forced=1). Benches
+that do not test loss of signal or tracking hold CLK still and RST_N low,
+which leaves the loops in acquisition, LOS high and the output unsquelched.
+
+The measured figures are listed in the following table. They come from
+single-corner runs by `signoff sim`, outside the CI run of section 4, on the
+extracted TIA with the other blocks from their schematics. The los, step_up
+and step_down benches run the logic in Icarus with CLK at 40 MHz and SQ_EN
+high, and the others hold it in reset. The detector's own supply current
+and load come from the sigdet cell alone on its schematic. The LOS bench
+applies
+16 uA p-p of PRBS7 on a 10 uA mean for 0.5 us, then 4 uA p-p. The levels
+bench ramps the amplitude of PRBS7 exponentially from 3.5 to 20 uA p-p over
+1.2 us and back at a 10 uA mean, and takes each level as the geometric mean
+of its crossings up and down. That mean cancels the filter's lag, but it
+also drops the comparators' own hysteresis of about 3 mV, so it reads the
+assert level a little high and the deassert level a little low against the
+levels that LOS acts on, and the ratio errs low. The step_up bench brings the light from dark to a
+200 uA mean with 20 uA p-p, and the step_down bench removes it from a
+200 uA mean while the loops track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 10 22 18
+
+   * - Figure
+     - Limit
+     - tt
+     - Other corner
+     - Bench
+   * - LOS cleared after the signal starts (us)
+     - <= 0.5
+     - 0.303
+     - 0.303 (fast)
+     - los, 10 uA
+   * - LOS set after the fall to 4 uA p-p (us)
+     - <= 0.5
+     - 0.328
+     - 0.353 (fast)
+     - los, 10 uA
+   * - Squelched output, least of OUTN - OUTP (mV)
+     - >= 200
+     - 242
+     - 234 (fast)
+     - los, 10 uA
+   * - Eye from 100 ns after LOS falls, 16 uA p-p (mV)
+     - >= 300
+     - 517
+     - 487 (fast)
+     - los, 10 uA
+   * - Jitter in that eye (UI p-p)
+     -
+     - 0.015
+     -
+     - los, 10 uA
+   * - Bit errors in that eye
+     - 0
+     - 0
+     - 0 (fast)
+     - los, 10 uA
+   * - Supply power (mW)
+     - <= 95
+     - 43.8
+     -
+     - los, 10 uA
+   * - Assert level, code 0 (uA p-p)
+     - 4 to 10
+     - 6.10
+     - 4.76 (fast) to 8.60 (fast_hot)
+     - los_levels
+   * - Deassert level, code 0 (uA p-p)
+     -
+     - 9.58
+     - 7.70 (fast) to 13.87 (fast_hot)
+     - los_levels
+   * - Deassert over assert level, code 0
+     - >= 1.4
+     - 1.57
+     - 1.47 (slow)
+     - los_levels
+   * - LOS cleared after the light returns (us)
+     -
+     - 0.55
+     - 0.65 (slow)
+     - step_up
+   * - Loops in tracking after the light returns (us)
+     -
+     - 1.55
+     -
+     - step_up
+   * - Eye from 100 ns after LOS falls, 20 uA p-p (mV)
+     - >= 300
+     - 491
+     - 512 (slow)
+     - step_up
+   * - Jitter in that eye (UI p-p)
+     -
+     - 0.42
+     - 0.52 (slow)
+     - step_up
+   * - Bit errors in that eye
+     - 0
+     - 0
+     - 0 (slow)
+     - step_up
+   * - LOS set after the light is lost while tracking (us)
+     - <= 0.5
+     - 0.428
+     -
+     - step_down
+   * - Loops back in acquisition after LOS is set (ns)
+     - <= 50
+     - 25
+     -
+     - step_down
+   * - Start-up to a settled chain, 10 and 200 uA (us)
+     - <= 10
+     - 2.6, 2.1
+     -
+     - startup
+   * - IMON error at 10, 50 and 200 uA, share of the allowance
+     - <= 1
+     - 0.12
+     -
+     - imon
+   * - Detector supply current (uA)
+     -
+     - 573
+     -
+     - sigdet_supply, sigdet alone
+   * - Detector load on each la2 output (fF)
+     -
+     - 10.7
+     -
+     - AC deck, sigdet alone
+
+The levels were measured at the five corners before the detector's coupling
+moved from 1 to 1.5 MHz. At tt the levels bench after that change reads
+@@FIG-LEVELS-TT@@. At a 200 uA mean, where the signal falls to no
+modulation, the LOS bench reads @@FIG-LOS200@@. At slow the
+step_down bench reads @@FIG-STEP-SLOW@@.
+
+The step_up eye has no bit error, but its jitter of 0.42 UI
+at tt and 0.52 UI at slow comes from the offset loop, which is still
+settling from the step over that window.
+
+The loops in both modes are listed in the following table, from the
+dcc_loop and osc_loop benches at tt with track_forced=1 for tracking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Acquisition
+     - Tracking
+   * - Dark-current loop unity gain, 10 and 200 uA
+     - 0.52, 0.62 MHz
+     - 52, 62 kHz
+   * - Dark-current loop phase margin, 10 and 200 uA (deg)
+     - 74, 71
+     - 83, 82
+   * - Offset loop unity gain
+     - 0.53 MHz
+     - 62.6 kHz
+   * - Offset loop phase margin (deg)
+     - 92
+     -
+
+The offset loop's phase margin in tracking is held by the
+track_stability_osc row and is not quoted here. In tracking, the settled
+offset referred to the input reads at most 0.20 uA at tt and 0.45 uA at
+fast_hot over 20 mismatch samples, against 2 uA (psr bench with
+track_forced=1).
+
+Several runs are missing from the tables above. At a 10 uA mean the LOS
+bench was run at tt and fast only, so slow, cold and fast_hot are left to
+the sign-off run. Its 20 mismatch samples at tt and fast_hot at a 10 uA mean
+run outside CI by `make los-mismatch`, which writes the record "krait-rx
+loss of signal over mismatch" (@@FIG-LOSMM@@). The mean steps run at tt and
+slow only. Level codes 1 to 3 were not measured. The monitor misses its
+mismatch row (20 samples at tt and fast_hot), with worst samples of 0.77 to
+0.91 uA at tt at 10 and 50 uA mean, against 0.25 and 0.45 uA, and 4.0 uA in
+sample 19 at fast_hot at 200 uA, against 1.2 uA. That row is on the pending
+list (design note "Monitor error set by the TIA's own offset").
 
 2 Pins
 ======
@@ -104,7 +491,29 @@ The pins of the top cell krait_rx are listed in the following table.
    * - OUTP, OUTN
      - output
      - CML data output, 50 ohm back-terminated, for a 100 ohm differential
-       line
+       line. OUTN stays above OUTP while the output is squelched.
+   * - CLK
+     - input
+     - Reference clock of the logic, 40 MHz, 1.8 V CMOS
+   * - RST_N
+     - input
+     - Reset of the logic, active low. Low resets it at once to LOS high
+       and the loops in acquisition, and the release takes effect on the
+       second CLK edge.
+   * - SQ_EN
+     - input
+     - Squelch enable. High lets LOS squelch the output.
+   * - LOS_LEVEL1, LOS_LEVEL0
+     - input
+     - Assert level code LOS_LEVEL[1:0], static. Code 0 is the lowest
+       level, and each code raises the level's tap by about 1.41.
+   * - LOS
+     - output
+     - Loss of signal, high while the signal is lost, 1.8 V CMOS
+   * - IMON
+     - output
+     - Current output, the mean photocurrent over 10, into a load to VSS
+       of up to 20 kohm (20 kohm in the benches)
    * - VDD
      - supply
      - 1.62 to 1.98 V
@@ -154,6 +563,14 @@ table.
      - 100
      - 100
      - ohm
+   * - Clock at CLK
+     - 40
+     - 40
+     - MHz
+   * - Load of IMON to VSS
+     - 0
+     - 20
+     - kohm
 
 Every bench runs the chain at the corners of the following table. The first
 four are the specification's. fast_hot is the project's own, because it gives
@@ -202,7 +619,8 @@ on a clean clone of commit 5e89469. That run simulated the extracted TIA
 (Magic, capacitance only) and the schematic netlists of the other blocks,
 which are not drawn. The typical column is the worse of the two means (10 and 200 uA) at tt. The
 worst column is the worst over the five corners and both means, with the
-corner named.
+corner named. That commit precedes the detector, the monitor, the loop modes
+and the logic, whose figures are given in section 1.1.
 
 .. list-table::
    :header-rows: 1
@@ -774,58 +1192,162 @@ few nA near 60 MHz.
 =====================================
 
 The dark-current loop and the offset loop are first-order high-passes with
-corners below 1 MHz. Their corners at each corner of the chain are listed in
-the following table, from the model bench's fits of section 5 (where the
-TIA's and la1's own responses fall 3 dB below their 50 MHz values, 100 uA
-mean, extracted TIA). The corners at other means were not measured by this
-bench. The loops' phase margins and start-up are rows of section 4.
+corners below 1 MHz in acquisition and about a tenth of that in tracking.
+Their corners are listed in the following table, from the model bench's fits
+of section 5.2 (where the TIA's and la1's own responses fall 3 dB below their
+50 MHz values, 100 uA mean, extracted TIA). The acquisition corners are the
+fits of commit 5e89469 at the five corners. The tracking corners are the fit
+at tt after the loop modes were added. The model bench fits them at every
+corner, but only tt is quoted here.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 12 12 12 12 12
 
-   * - Corner (MHz)
+   * - Corner
      - tt
      - slow
      - cold
      - fast
      - fast_hot
-   * - Dark-current loop
+   * - Dark-current loop, acquisition (MHz)
      - 0.45
      - 0.36
      - 0.40
      - 0.57
      - 0.49
-   * - Offset loop
+   * - Offset loop, acquisition (MHz)
      - 0.57
      - 0.34
      - 0.35
      - 0.96
      - 0.29
+   * - Dark-current loop, tracking (kHz)
+     - 52.4
+     -
+     -
+     -
+     -
+   * - Offset loop, tracking (kHz)
+     - 64.6
+     -
+     -
+     -
+     -
 
-Both loops therefore follow the mean of the data over a few hundred bits,
-with time constants of 166 to 550 ns (166 to 550 bits at 1 Gb/s). A run of N
-equal bits lets the TIA's output droop by about N/280 of the signal at the
-fast corner, where the dark-current loop is fastest (0.57 MHz), and data
-whose density of ones strays from one half over hundreds of bits moves the
-decision threshold and shifts the rising edges against the falling ones. The chain suits DC-balanced line codes with short
-runs, such as 8b/10b (runs of at most 5 bits) and scrambled data of the
-statistics of a PRBS of 2^15-1 (runs of at most 15 bits). It does not suit
-unscrambled NRZ with long runs, or bursts with long idle gaps, after which
-both loops must settle again (3.1 to 4.1 us from power-up, section 4).
+Over the five corners and both means, the dark-current loop crosses unity
+gain between 0.39 and 0.82 MHz in acquisition and between 36 and 90 kHz in
+tracking (dcc_loop bench, design note "Dark-current tracking corner only
+seven times lower"). Both loops' unity-gain frequencies and phase margins
+in both modes at tt are given in section 1.1, and the phase margins in
+acquisition and the start-up at every corner in section 4.
 
-The long model eyes of section 5.4 show the effect. Over 32767 bits of the
-PRBS of 2^15-1, whose density of ones strays further from one half over a
-few hundred bits than PRBS7's, the offset loop's correction swings over
-20.7 mV against 3.4 mV for PRBS7, and the jitter grows from 0.030 to
-0.274 UI, with no bit error. The model reads that jitter low by up to
-0.044 UI in acquisition (section 5.5).
+In acquisition both loops follow the mean of the data over a few hundred
+bits, with time constants of 166 to 550 ns (166 to 550 bits at 1 Gb/s). A
+run of N equal bits lets the TIA's output droop by about N/280 of the signal
+at the fast corner, where the dark-current loop is fastest (0.57 MHz), and
+data whose density of ones strays from one half over hundreds of bits moves
+the decision threshold and shifts the rising edges against the falling ones.
+In tracking the corners, and with them both effects, are about ten times
+smaller.
 
-In tracking, at the model bench's tracking corners (52.4 kHz for the
-dark-current loop and 64.6 kHz for the offset loop at tt), the model's
-jitter over the whole sequence and a 72-bit run of ones is at most
-0.054 UI at tt and 0.080 UI over the five corners (fast), with an eye of at
-least 449 mV (fast_hot).
+The jitter in both modes was measured on the model and on the transistors,
+always at 20 uA p-p with 100 ps edges at 1 Gb/s. The model runs with the
+parameters that the model bench fits on the extracted TIA. The transistor
+runs are the tracking bench at tt on the extracted TIA with the other blocks
+from their schematics, except the PRBS7 row, which is the eye bench of
+section 4. In the runs that hold one mode from the start, the stream begins
+1600 bits before the all-ones seed of 2^15-1 and the 600 bits from the seed
+on are measured, with the logic held in reset for acquisition or the track
+bridge held high for tracking. The figures are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 34 14 22
+
+   * - View
+     - Loops
+     - Pattern and mean
+     - Jitter (UI p-p)
+     - Run
+   * - model
+     - acquisition
+     - PRBS7, 32767 bits, 100 uA
+     - 0.030
+     - `make model-eye`, tt fit (section 5.4)
+   * - model
+     - acquisition
+     - 2^15-1, 32767 bits, 100 uA
+     - 0.274
+     - `make model-eye`, tt fit (section 5.4)
+   * - model
+     - tracking
+     - whole 2^15-1 sequence and a 72-bit run of ones in PRBS7, 100 uA
+     - 0.054 at tt, 0.080 at worst (fast)
+     - model bench at each corner
+   * - model
+     - acquisition
+     - 600 bits after the seed of 2^15-1, 10 and 200 uA
+     - 0.236, 0.246
+     - `make model-jitter`, tt fit (section 5.5)
+   * - model
+     - tracking from the start
+     - 600 bits after the seed of 2^15-1, 10 and 200 uA
+     - 0.029, 0.031
+     - `make model-jitter`, tt fit (section 5.5)
+   * - transistors
+     - acquisition
+     - PRBS7, 127 bits, 10 and 200 uA
+     - 0.022 (worse mean)
+     - eye bench at tt, CI run of section 4
+   * - transistors
+     - acquisition
+     - 600 bits after the seed of 2^15-1, 10 and 200 uA
+     - 0.263, 0.290
+     - tracking bench at tt, `make model-jitter`
+   * - transistors
+     - tracking from the start
+     - 600 bits after the seed of 2^15-1, 10 and 200 uA
+     - 0.028, 0.030
+     - tracking bench at tt, `make model-jitter`
+   * - transistors
+     - tracking, logic acting
+     - 600 bits from bit 968 of 2^15-1, the model's worst window at tt,
+       from 3.7 us after the change to tracking, 100 uA
+     - 0.043
+     - tracking bench at tt, before the latest detector and slew boost
+       changes
+
+No run in the table has a bit error. In tracking the model's eye is at
+least 449 mV over the five corners (fast_hot). The tracking row of the
+sign-off run, the last row's case on the present circuit, reads
+@@FIG-TRACKING@@. That row also runs at fast, the model's worst corner,
+whose transistor figure is not quoted here.
+
+On the same 600 bits of 2^15-1, tracking cuts the transistors' jitter about
+ninefold, from 0.263 to 0.028 UI at 10 uA and from 0.290 to 0.030 UI at
+200 uA. The model agrees with the transistors within 0.002 UI in tracking
+and reads 0.027 to 0.044 UI low in acquisition (section 5.5). With the
+logic acting, the same window read 0.27 UI when it began 270 ns after the
+change to tracking, because the loops keep the wander of acquisition until
+the tracking time constant of about 3 us removes it (design note "Tracking
+window taken too soon after the change to tracking"). The tracking figures
+therefore hold from a few microseconds after the change, which comes 1 us
+after LOS clears. Before that the jitter lies near the acquisition figures,
+and after a step of the mean it is larger still (0.42 UI at tt on the
+step_up bench, section 1.1), though no bit error was seen.
+
+In tracking the chain suits scrambled data with the statistics of a PRBS of
+2^15-1, runs of up to 72 equal bits (model) and DC-balanced line codes such
+as 8b/10b. Longer runs were not simulated. In acquisition only data that is
+balanced over about a hundred bits, such as PRBS7 or 8b/10b, keeps the
+jitter near 0.03 UI, and 2^15-1 reads 0.26 to 0.29 UI on the transistors
+with open eyes. The chain does not suit bursts with long idle gaps. A gap
+without light sets LOS within 0.43 us at tt (step_down bench) and returns
+the loops to acquisition, and the next burst meets the tracking figures
+only after LOS has cleared, 1 us of acquisition has passed and the tracking
+time constant has removed the wander.
 
 8 Layout
 ========
@@ -901,16 +1423,45 @@ listed in the following table.
      - mismatch at the crossings, except one eye run of 20 samples at
        cold_rclow (406.5 mV worst, no error)
    * - Long data patterns
-     - PRBS7 and 2^15-1 on the model (`make model-eye`, outside CI)
-     - on the transistors, whose eye bench runs 127 bits of PRBS7
+     - PRBS7 and 2^15-1 on the model (`make model-eye`, outside CI), the
+       whole 2^15-1 sequence in tracking on the model at five corners (CI),
+       600-bit windows of 2^15-1 on the transistors (tracking bench)
+     - the whole 2^15-1 sequence on the transistors, runs of equal bits
+       longer than 72
+   * - Loss of signal and squelch
+     - the LOS rows at the five corners and both means, and the level rows
+       at the five corners (CI). Quoted in section 1.1: tt and fast for the
+       LOS bench, the five corners for the levels bench
+     - the LOS rows' 20 mismatch samples at tt and fast_hot in CI (they run
+       by `make los-mismatch`), level codes 1 to 3
+   * - Mean steps
+     - step_up and step_down at tt and slow (CI)
+     - cold, fast and fast_hot, mismatch
+   * - Tracking
+     - the tracking rows at tt and fast, 100 uA mean, the loops' stability
+       in tracking at five corners and both means, the offset in tracking
+       with 20 samples at five corners (CI)
+     - the tracking bench with mismatch
+   * - Monitor
+     - the imon row at five corners, and with 20 samples at tt and fast_hot
+       (CI)
+     - a met mismatch row: imon_mismatch misses and is on the pending list
+   * - Logic
+     - the self-checking testbench around the model and the reset test in
+       Icarus (logic bench, CI), and the source itself in every transient
+       bench that runs the logic by d_cosim
+     - the OpenROAD flow and its five rows, which are on the pending list
+       because the flow is not built yet, and a gate-level netlist
    * - Noise
      - .noise at the five corners, integrated to 1 GHz
      - transient noise, since the devices are silent in transient
    * - Planted faults
-     - three, each caught: swapped dark-current transconductor inputs
-       (startup row), la_stage pair at L = 1.5 um (bandwidth row), TIA
-       feedback resistor landed on the wrong output (lvs)
-     -
+     - three, each caught in the run on commit 5e89469: swapped
+       dark-current transconductor inputs (startup row), la_stage pair at
+       L = 1.5 um (bandwidth row), TIA feedback resistor landed on the wrong
+       output (lvs). A fourth, los_ctrl's deassert counter fed from det_lo,
+       is aimed at the logic_function row.
+     - a catch of the fourth is not quoted here
 
 10 Changes from the GBT-style receiver
 ======================================
@@ -967,10 +1518,13 @@ extracted TIA, and the model bench's fit for the TIA's 856 MHz pole pair).
        differential line, about 500 mV eye.
    * - Power
      - 95 mW
-     - 42.9 mW at tt.
+     - 42.9 mW at tt, and 43.8 mW with the detector, the monitor and the
+       logic (LOS bench at tt, section 1.1).
    * - Radiation
      - tolerant past 200 Mrad
      - not a goal, neither designed for nor simulated.
    * - Added features
      - regulator, leakage indicator, squelch
-     - none of them.
+     - squelch with an enable (SQ_EN), a loss-of-signal output (LOS) with
+       four assert levels, and a monitor of the mean photocurrent (IMON)
+       in place of the leakage indicator. No regulator.

@@ -4,10 +4,12 @@ krait-rx is a 1 Gb/s differential optical receiver front end for SKY130, built f
 
 The input is balanced. The INB sink runs at a fixed 100 uA and the dark-current loop sets the IN sink to the mean photocurrent plus 100 uA, so both feedback resistors carry 100 uA and both inputs see the same capacitance and the same paths to the supplies. Supply ripple then leaves the TIA as common mode. The TIA is drawn in Magic, and every figure of the chain is taken on its extracted netlist.
 
+A signal detector (sigdet) on la2's outputs and the logic los_ctrl, clocked at 40 MHz on CLK, report a lost signal on LOS. While SQ_EN is high, a lost signal also squelches the driver, which then holds OUTN above OUTP. LOS_LEVEL1 and LOS_LEVEL0 select one of four assert levels, code 0 the lowest. The logic runs both loops in acquisition, at corners near 0.5 MHz, until 1 us after LOS clears, and then in tracking, at about a tenth of that, so that scrambled data moves the decision threshold little. RST_N low resets the logic to LOS high and acquisition. A mean-current monitor (imon) delivers the mean photocurrent over 10 as a current at IMON. los_ctrl is synthesisable SystemVerilog, and in the benches it runs in Icarus by ngspice's d_cosim, behind the kit-inverter buffers and bridges of logic_io.
+
 ```
           VPD (clean)
             |
-           PD 400f                 dcc: RC low-pass, transconductor, hold cap
+           PD 400f         dcc: RC low-pass, transconductor, slew boost, hold cap
             |                 +----------------------------------------------------+
    IN ------+--[sink]-----+   |                                                    |
                           |   v                                                    |
@@ -15,9 +17,18 @@ The input is balanced. The INB sink runs at a fixed 100 uA and the dark-current 
    dummy 400f ---INB-|   tia   |===>| la  |==>| la  |==>| la  |==>| la  |==>| drv |==> 100 ohm
    + matched sink    |  Rf 2k  |    |  1  |   |  2  |   |  3  |   |  4  |   | 50R |    OUTN
    at 100 uA         +---------+    +-----+   +-----+   +-----+   +-----+   +-----+
-                                       ^                             |
-                                       +------------ osc <-----------+
-   IBIAS --> bias --> tails, bleeds, cascode, INB sink, loop biases
+                                       ^         |                   |         ^
+                                       +---------|-------- osc <-----+         | sq
+                                                 v                             |
+   LOS_LEVEL1, LOS_LEVEL0 ------------------> sigdet                           |
+                                          det_lo | det_hi                      |
+                                                 v                             |
+   CLK, RST_N, SQ_EN --------------------> logic_io, los_ctrl -----------------+
+                                            |           |
+                                        LOS v           v track, to dcc and osc
+
+   sink gates --> imon, 1/10 copies of both sinks --> IMON (mean photocurrent / 10)
+   IBIAS --> bias --> tails, bleeds, cascode, INB sink, loop biases, sigdet, imon
 ```
 
 ## 1 Results
@@ -76,11 +87,41 @@ The chain's real-number model (model/, SystemVerilog in Icarus) takes every para
 | fast | 1238.9 | 1221.9 | +1.39 |
 | fast_hot | 1022.5 | 1030.7 | -0.80 |
 
-Two circuit slips are planted by signoff in copies of the project, and each must fail its row: the dark-current transconductor's inputs swapped (startup row), and the la_stage input pair drawn at L = 1.5 um in place of 0.15 um (bandwidth row, 280 to 350 MHz at the five corners). Both are caught in the same sign-off run. Under the second, the model bench at tt reads 280.5 MHz against 1056.6 MHz on the clean design (`signoff sim` on a patched copy, design review, section 6).
+Two circuit slips are planted by signoff in copies of the project, and each must fail its row: the dark-current transconductor's inputs swapped (startup row), and the la_stage input pair drawn at L = 1.5 um in place of 0.15 um (bandwidth row, 280 to 350 MHz at the five corners). Both are caught in the same sign-off run. Under the second, the model bench at tt reads 280.5 MHz against 1056.6 MHz on the clean design (`signoff sim` on a patched copy, design review, section 6). A third slip, los_ctrl's deassert counter fed from det_lo, came after that run and is aimed at the logic_function row.
 
 The long eyes run on the model by `make model-eye` (doc/model_eye.md, parameters of the model bench at tt, loops in acquisition) read 495.2 mV and 0.030 UI of jitter for 32767 bits of PRBS7, and 494.1 mV and 0.274 UI for 32767 bits of a PRBS of 2^15-1 at 1 Gb/s, with no bit error. The model's eye falls to 300 mV at 3.01 Gb/s.
 
 The model's jitter agrees with the transistors' within 0.03 UI on the 600 bits after the seed of 2^15-1 in tracking at 10 and 200 uA (0.029 against 0.028 UI, 0.031 against 0.030 UI) and in acquisition at 10 uA (0.236 against 0.263 UI), and reads 0.044 UI low in acquisition at 200 uA (0.246 against 0.290 UI), from `make model-jitter` (doc/model_jitter.md, tracking bench at tt on the extracted TIA, model bench at tt and each mean). In tracking, the model bench reads at most 0.080 UI of jitter and at least 449 mV of eye over the five corners, on the whole 2^15-1 sequence and a 72-bit run of ones (`signoff sim signoff/krait_rx.toml model --samples 0 -j 1` at each corner, outside CI).
+
+The detector, the monitor, the loop modes and the logic came after commit 5e89469, so their rows are not in the run above. Their figures are listed in the following table, from `signoff sim signoff/krait_rx.toml BENCH` at one corner a run, outside CI, on the extracted TIA with the other blocks from their schematics. The los, step_up, step_down and tracking benches run the logic in Icarus with CLK at 40 MHz, and the first three with SQ_EN high. The LOS bench applies 16 uA p-p of PRBS7 on a 10 uA mean for 0.5 us and then 4 uA p-p, and the level bench ramps the amplitude of PRBS7 from 3.5 to 20 uA p-p and back and takes each level as the geometric mean of its crossings up and down. The step benches bring the light from dark to a 200 uA mean with 20 uA p-p (step_up) and remove it while the loops track (step_down).
+
+| Row | Limit | Typical (tt) | Other run | Bench |
+|---|---|---|---|---|
+| los_clear, LOS low after the signal starts (us) | <= 0.5 | 0.303 | 0.303 at fast | los, 10 uA |
+| los_set, LOS high after the fall to 4 uA p-p (us) | <= 0.5 | 0.328 | 0.353 at fast | los, 10 uA |
+| squelch, least OUTN - OUTP while squelched (mV) | >= 200 | 242 | 234 at fast | los, 10 uA |
+| squelch_release, eye from 100 ns after LOS falls (mV) | >= 300 | 517, 0.015 UI of jitter | 487 at fast | los, 10 uA |
+| squelch_release_errors | 0 | 0 | 0 at fast | los, 10 uA |
+| los_clear, los_set, squelch and squelch_release at 200 uA | as above | @@FIG-LOS200@@ | | los, 200 uA |
+| los_assert_level, code 0 (uA p-p) | 4 to 10 | 6.10 | 4.76 at fast to 8.60 at fast_hot | los_levels |
+| los_hysteresis, deassert over assert level, code 0 | >= 1.4 | 1.57 | 1.47 at slow | los_levels |
+| squelch_release_step, eye from 100 ns after LOS falls (mV) | >= 300 | 491, 0.42 UI of jitter | 512 at slow, 0.52 UI | step_up |
+| squelch_release_step_errors | 0 | 0 | 0 at slow | step_up |
+| los_mean_step (us) and los_mean_step_acquisition (ns) | <= 0.5, <= 50 | 0.428, 25 | @@FIG-STEP-SLOW@@ at slow | step_down |
+| imon, worst error at 10, 50 and 200 uA as a share of its allowance | <= 1 | 0.12 | | imon |
+| imon_mismatch, worst of 20 samples at tt and fast_hot | <= 1 | 0.77 to 0.91 uA at 10 and 50 uA against 0.25 and 0.45 uA, missed | 4.0 uA in sample 19 at fast_hot, 200 uA, against 1.2 uA, missed | imon |
+| track_stability_dcc (deg) | >= 60 | 83 (10 uA), 82 (200 uA) | | dcc_loop, track_forced=1 |
+| track_stability_osc (deg) | >= 60 | not quoted, unity gain at 62.6 kHz | | osc_loop, track_forced=1 |
+| offset_tracking, worst of 20 samples (uA) | <= 2 | 0.20 | 0.45 at fast_hot | psr, track_forced=1 |
+| tracking_model_jitter (UI p-p) | <= 0.1 | 0.054 | 0.080 at fast, worst of five corners | model |
+| tracking_model_eye (mV) | >= 300 | | 449 at fast_hot, least of five corners | model |
+| tracking, jitter on the model's worst 600 bits of 2^15-1 (UI p-p) | <= 0.15 | @@FIG-TRACKING@@ | fast not quoted | tracking, 100 uA |
+| tracking_errors | 0 | 0 in the earlier run | fast not quoted | tracking, 100 uA |
+| Supply power with the detector, monitor and logic (mW) | <= 95 | 43.8 | | los, 10 uA |
+
+The levels were measured before the detector's coupling moved from 1 to 1.5 MHz, and the level bench at tt after that change reads @@FIG-LEVELS-TT@@. The tracking bench read 0.043 UI with no bit error at tt before the latest detector and slew boost changes, on the 600 bits from bit 968 of 2^15-1 and from 3.7 us after the logic's change to tracking. The step_up eye opens with no bit error, but its jitter stays high because the offset loop is still settling from the step over that window. In acquisition the loop benches at tt read a unity gain of 0.52 and 0.62 MHz with 74 and 71 degrees for the dark-current loop (10 and 200 uA) and 0.53 MHz with 92 degrees for the offset loop, and the startup bench reads 2.6 us at 10 uA and 2.1 us at 200 uA, with the dark-current loop's slew boost.
+
+Not every new row has been run outside CI. At a 10 uA mean the LOS bench ran at tt and fast only, so its rows at slow, cold and fast_hot are judged by the sign-off run alone. The 20 mismatch samples of los_clear and los_set at tt and fast_hot do not run in CI, and `make los-mismatch` runs them and writes doc/los_mismatch.md (@@FIG-LOSMM@@). The mean steps run at tt and slow only, and the tracking rows at tt and fast. The logic bench's rows (logic_function and logic_reset) run in CI and are not quoted here, and the five rows of the logic's OpenROAD flow have no bench yet.
 
 The datasheet is doc/datasheet.rst. Its curves (chain response, eyes at the typical corner, input noise density, supply rejection against frequency and the TIA's layout) are drawn into doc/plots/ by `make plots`, with gnuplot from the chain_ac, eye, noise and psr benches at tt (extracted TIA) and with the klayout module from the GDS that `signoff extract` writes.
 
@@ -90,11 +131,11 @@ The datasheet is doc/datasheet.rst. Its curves (chain response, eyes at the typi
 
 ![Layout of the TIA](doc/plots/tia_layout.png)
 
-signoff/pending, which CI prints, lists what is not built yet and every row not met. It holds the five rows of the logic's OpenROAD flow, which is not built yet.
+signoff/pending, which CI prints, lists what is not built yet and every row not met. It holds the five rows of the logic's OpenROAD flow, which is not built yet, and imon_mismatch, whose error comes from the TIA's own offset and the match of its sinks (design note "Monitor error set by the TIA's own offset").
 
 ## 2 Use
 
-The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog -g2012 and vvp) for the model, gnuplot, Tcl 8.6 (tclsh with tcltest and tcllib's math::linearalgebra), GNU make and the SKY130 kit under PDK_ROOT, and the klayout Python module of $PYTHON_EXE for the layout plot. It also needs `signoff`, the sign-off tool, which runs the benches at every corner, checks the drawn TIA's DRC and LVS, and holds each figure to the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog -g2012 and vvp) for the model and the logic, ngspice's d_cosim with its Icarus interface (ivlng) for the logic in the benches, gnuplot, Tcl 8.6 (tclsh with tcltest and tcllib's math::linearalgebra), GNU make and the SKY130 kit under PDK_ROOT, and the klayout Python module of $PYTHON_EXE for the layout plot. It also needs `signoff`, the sign-off tool, which runs the benches at every corner, checks the drawn TIA's DRC and LVS, and holds each figure to the specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -106,16 +147,17 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 | `make model-eye` | Runs the long model eyes (PRBS7 and 2^15-1, 32767 bits each at 1 Gb/s) and the search for the rate where the model's eye falls to 300 mV, and writes doc/model_eye.md with the eye and the jitter of each. MODEL_PARAMS=FILE takes another parameter file |
 | `make model-jitter` | Runs the tracking bench at tt in acquisition and in tracking at 10 and 200 uA on the 600 bits after the seed of 2^15-1, the model bench at both means and the model on the same stretch, and writes doc/model_jitter.md. It exits 1 where the model's jitter misses the transistors' by more than 0.03 UI. MODEL_JITTER_J sets the runs at once (2) |
 | `make crossings` | Runs every bench at the corners and crossings of benches/crossings.toml and writes doc/crossings.md |
+| `make los-mismatch` | Runs the LOS bench with 20 mismatch samples at tt and fast_hot at a 10 uA mean (benches/los_mismatch.toml) and writes doc/los_mismatch.md. LOS_MISMATCH_J sets the runs at once (4) |
 
 ## 3 Layout of the project
 
 | Folder | Contents |
 |---|---|
-| cells/ | One xschem schematic and symbol per block: tia, dcc, la_stage, osc, drv, bias, and the top krait_rx |
+| cells/ | One xschem schematic and symbol per block: tia, dcc, la_stage, osc, drv, bias, sigdet, imon, logic_io, the symbol of los_ctrl, and the top krait_rx |
 | layout/ | The Magic Tcl script that draws the TIA |
 | model/ | The real-number SystemVerilog model, one module a block, its sweep, eye and logic testbenches, and the parameter file of the logic testbench |
 | rtl/ | The loss-of-signal logic (los_ctrl), its wrapper for d_cosim and its reset test |
-| benches/ | Plain ngspice decks, one per bench, the shared fixture (photodiode, bias source, line load) and the crossings' configuration |
+| benches/ | Plain ngspice decks, one per bench, the shared fixture (photodiode, bias source, logic pins, line load), the two views of the logic (running in Icarus, held at its reset levels), and the configurations of the crossings and of the LOS mismatch runs |
 | scripts/ | PRBS7 source, eye measurement, curves and eye plot, layout plot, crossings' table, the loop-break runner of the stability benches, and the model's fit, bench, runner, long eyes and jitter record, and the logic bench |
 | signoff/ | Sign-off configurations, the copied limits and the pending list |
 | tests/ | Unit tests (tests/unit), their inputs (tests/cases) and planted faults (tests/faults) |
@@ -123,22 +165,28 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 
 ## 4 Run times
 
-The table below gives the wall time of one `signoff sim signoff/krait_rx.toml BENCH --corner tt --samples 0 --at imean=10u -j 1` (headroom at the cold corner, eye with -j 3 for its 1, 1.25 Gb/s and overload runs side by side), on an otherwise idle machine, with its run count in a whole sign-off run. Each call includes about 3 s of extraction of the drawn TIA. An eye run takes about 40 s on the extracted TIA against 25 s on its schematic, because the extracted netlist holds every finger as its own device.
+The table below gives the wall time of one `signoff sim signoff/krait_rx.toml BENCH --corner tt --samples 0 --at imean=10u -j 1` (headroom at the cold corner, eye with -j 3 for its 1, 1.25 Gb/s and overload runs side by side), on an otherwise idle machine, with its run count in a whole sign-off run. Each call includes about 3 s of extraction of the drawn TIA. An eye run takes longer on the extracted TIA than on its schematic, because the extracted netlist holds every finger as its own device. The benches of loss of signal, the mean steps, tracking and the monitor were timed as one run on an idle core at their own means (200 uA for the mean steps, 100 uA for tracking).
 
 | Bench | One call | Runs in sign-off |
 |---|---|---|
 | tia_ac | 4.7 s | 10 |
 | chain_ac | 4.8 s | 10, plus 10 for the planted pair-length fault |
-| eye | 45 s | 25, plus 80 mismatch runs at the typical corner and fast_hot |
+| eye | about 21 s | 25, plus 80 mismatch runs at the typical corner and fast_hot |
 | noise | 4.8 s | 10 |
-| psr | 5.0 s | 200 |
+| psr | 5.0 s | 400, half of them in tracking |
 | headroom | 7.6 s | 1 |
 | tia_loop | 5.7 s | 10 |
-| dcc_loop | 5.4 s | 10 |
-| osc_loop | 4.8 s | 10 |
+| dcc_loop | 5.4 s | 20, 10 in each mode |
+| osc_loop | 4.8 s | 20, 10 in each mode |
 | startup | 18 s | 10, plus 10 for the planted dark-current fault |
+| los | 130 to 150 s | 10 |
+| los_levels | about 180 s | 5 |
+| step_up | about 10 min | 2 |
+| step_down | about 6 min | 2 |
+| tracking | 12 to 15 min | 2 |
+| imon | a few seconds | 5, plus 40 mismatch runs at the typical corner and fast_hot |
 | model | 114 s | 5 |
 | logic | 41 s | 1, plus 1 for the planted logic fault |
 | signoff/tia.toml, whole run | 16 s | 1 |
 
-The whole CI run of `.ci/run` on a clean clone of commit 5e89469 took 10 minutes 53 seconds on 8 cores and 77 core-minutes, against a budget of 100 core-minutes. The 80 mismatch eye runs take about a third of it. `make crossings` took 15 minutes on 4 cores (54 core-minutes) without the model bench, whose 13 runs there took 2 minutes 51 seconds on 4 cores, and the mismatch eye run at cold_rclow 9 minutes on 3 cores. `make model-eye` took 12 minutes on one core after `make model-fit` (2 minutes), and `make model-jitter` about 35 minutes with one run at a time, most of it in the four tracking runs on transistors. The model bench now runs the model in tracking on a whole 2^15-1 sequence at every corner, which adds about 60 s a corner.
+The whole CI run of `.ci/run` on a clean clone took @@CI-WALL@@ on @@CI-MACHINE@@ and @@CI-COREMIN@@ core-minutes. CI must also end within 120 minutes on a machine of 2 cores, which holds the whole run under 160 core-minutes on the slowest machine that runs it. The run on commit 5e89469, before the detector, the monitor, the loop modes and the logic, took 10 minutes 53 seconds on 8 cores and 77 core-minutes. The LOS rows' 40 mismatch runs at 130 to 150 s each, about 90 to 100 core-minutes, are kept out of CI and run by `make los-mismatch`. `make crossings` took 15 minutes on 4 cores (54 core-minutes) without the model bench, whose 13 runs there took 2 minutes 51 seconds on 4 cores, and the mismatch eye run at cold_rclow 9 minutes on 3 cores. `make model-eye` took 12 minutes on one core after `make model-fit` (2 minutes), and `make model-jitter` about 35 minutes with one run at a time, most of it in the four tracking runs on transistors. The model bench now runs the model in tracking on a whole 2^15-1 sequence at every corner, which adds about 60 s a corner.
