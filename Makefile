@@ -138,7 +138,7 @@ plots: netlist doc/plots/tia_layout.png
 CROSSING_CORNERS := tt slow cold fast fast_hot slow_rclow cold_rclow fast_hot_rchigh \
                     ss_rclow_hivdd ff_rchigh_cold ff_rchigh_hivdd sf_cold fs_cold
 CROSSING_BENCHES := tia_ac chain_ac eye noise psr headroom tia_loop dcc_loop osc_loop startup imon \
-                    los step_up step_down tracking model
+                    los los_levels step_up step_down tracking model
 
 # One bench at one corner a call, one core a call, four calls at once. A call
 # that misses a row exits 1 and still leaves its table, which crossings.tcl

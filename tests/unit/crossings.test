@@ -233,7 +233,7 @@ test crossings-19 {make crossings runs every corner and bench of the project's c
     list [string equal [lsort $corners] [lsort [dict keys [dict get $config corners]]]] \
         [string equal [lsort $benches] [lsort [dict get $config benches]]] \
         [llength $corners] [llength $benches]
-} {1 1 13 16}
+} {1 1 13 17}
 
 file delete -force [file join [tcltest::temporaryDirectory] crossings] \
     [file join [tcltest::temporaryDirectory] case.toml]

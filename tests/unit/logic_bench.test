@@ -70,16 +70,16 @@ test params-1 {the committed file gives the chain and the logic's names} {
     set params [logicbench::read_params $committed]
     list [dict size $params] [format %.6g [dict get $params sigdet_assert_v]] \
         [format %.6g [dict get $params tia_zt_ohm]]
-} {54 0.0292096 1721.3}
+} {54 0.0282693 1721.3}
 
 # The assert level is the square-wave level at la2 for 6.3 uA p-p
-test params-2 {the assert level is (6.3 uA / 2) Zt G1 G2, deassert 1.5 times} {
+test params-2 {the levels are the level bench's 6.10 and 9.61 uA p-p taken to la2 by (p-p / 2) Zt G1 G2} {
     set params [logicbench::read_params $committed]
-    set level [expr {3.15e-6 * [dict get $params tia_zt_ohm] * [dict get $params la1_gain]
-                     * [dict get $params la2_gain]}]
-    list [expr {abs([dict get $params sigdet_assert_v] / $level - 1) < 1e-5}] \
-        [expr {abs([dict get $params sigdet_deassert_v] / $level - 1.5) < 1e-5}]
-} {1 1}
+    set per_ua [expr {0.5e-6 * [dict get $params tia_zt_ohm] * [dict get $params la1_gain]
+                      * [dict get $params la2_gain]}]
+    list [format %.2f [expr {[dict get $params sigdet_assert_v] / $per_ua}]] \
+        [format %.2f [expr {[dict get $params sigdet_deassert_v] / $per_ua}]]
+} {6.10 9.61}
 
 proc edited_params {name pattern replacement} {
     set text [model::read_text $::committed]
