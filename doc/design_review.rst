@@ -672,8 +672,9 @@ rectifier in its square-law region at fast_hot" and "Detector deassert
 ratio at the cold corner". The los_hysteresis row comes from the levels
 bench (benches/los_levels.sp). At tt the assert level, the deassert level
 and their ratio read @@FIG-LEVELS@@. The LOS bench serves los_clear and
-los_set at every corner and both means, and their mismatch rows with
-20 samples at tt and fast_hot at a 10 uA mean.
+los_set at every corner and both means in CI. Their mismatch rows with
+20 samples at tt and fast_hot at a 10 uA mean run outside CI by
+`make los-mismatch`, for the budget of DR16.
 
 DR14 held and is fixed for the transconductor, whose offset of about 1 mV
 (one sigma) now adds about 0.05 uA at IMON. imon copies a tenth of each sink
@@ -691,7 +692,15 @@ match about three times better.
 
 DR15 held and is fixed by the AC coupling of DR13. A chain that stays
 saturated for longer than the coupling's time constant gives the rectifier
-no signal.
+no signal. Two more faults came out of the mean-step benches. The
+dark-current loop slewed too slowly to leave saturation after a step from
+dark to 200 uA, and the offset loop wound up meanwhile, so the eye after LOS
+fell was closed. A slew boost that is off near balance and in tracking now
+drives the sink gate (design note "Dark-current loop too slow for a step of
+the mean"). After a step from 200 uA to dark the coupled jump held det_lo
+high for about 0.25 us, and LOS set 0.503 us after the step at tt. The
+coupling moved from 1 to 1.5 MHz (design note "Detector held high by a step
+of the mean").
 The step_up bench takes the mean from dark to 200 uA with 20 uA p-p and
 measures the eye and the bit errors from 100 ns after LOS falls, across the
 change to tracking. The step_down bench removes the light from a 200 uA
