@@ -20,7 +20,8 @@ xphoto pd_k IN  step_down_source imean={imean} ipp={ipp} rate={rate} edge=100p
 .save v(los) v(xdut.track) v(xdut.la4_p) v(xdut.la4_n)
 
 .control
-tran 2p $&stop 0 20p
+* 50 ps read LOS and the return to acquisition as 20 ps did at tt
+tran 2p $&stop 0 50p
 
 let half = $&vsup / 2
 

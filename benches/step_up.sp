@@ -22,7 +22,9 @@ xphoto pd_k IN  step_up_source imean={imean} ipp={ipp} rate={rate} edge=100p
 .save v(outp) v(outn) v(los) v(xdut.track)
 
 .control
-tran 2p $&stop 0 20p
+* 50 ps read the eye 0.4 mV and the jitter 0.0008 UI apart from 20 ps at
+* tt, in about half the time (note "Long benches at a 50 ps step")
+tran 2p $&stop 0 50p
 
 let half = $&vsup / 2
 let out = v(outp) - v(outn)

@@ -37,7 +37,9 @@ xseed   pd_k IN  track15_seed_source imean={imean*seed_window} ipp={ipp*seed_win
 .save v(outp) v(outn) v(xdut.track)
 
 .control
-tran 2p $&stop 0 20p
+* 50 ps read the eye 0.6 mV and the jitter 0.0001 UI apart from 20 ps at
+* tt, in half the time (note "Long benches at a 50 ps step")
+tran 2p $&stop 0 50p
 
 * the loops must be tracking over the whole window, or no eye is measured
 let half = $&vsup / 2
