@@ -154,21 +154,34 @@ crossings: netlist layout
 	$(TCLSH) scripts/crossings.tcl
 
 # ---------------------------------------------------------------------------
-# LOS mismatch, outside CI
+# Mismatch rows of the new blocks, outside CI
 # ---------------------------------------------------------------------------
-LOS_MISMATCH_RUNS ?= build/los_mismatch
-LOS_MISMATCH_J    ?= 4
+MISMATCH_RUNS ?= build/mismatch
+MISMATCH_J    ?= 4
+MISMATCH_SIM   = signoff sim benches/mismatch.toml
 
-# A corner whose row misses still leaves its values, which the record shows.
-.PHONY: los-mismatch
-los-mismatch: netlist layout
-	@mkdir -p $(LOS_MISMATCH_RUNS)
+# One call a bench and corner. A call whose row misses still leaves its
+# values, which the record shows; a call that leaves none stops mismatch.tcl.
+.PHONY: mismatch mismatch-runs
+mismatch: mismatch-runs
+	$(TCLSH) scripts/mismatch.tcl $(MISMATCH_RUNS) doc/mismatch.md
+
+mismatch-runs: netlist layout
 	@for corner in tt fast_hot; do \
-	  signoff sim benches/los_mismatch.toml los --corner $$corner --samples 20 --at imean=10u \
-	    -j $(LOS_MISMATCH_J) --out $(LOS_MISMATCH_RUNS)/$$corner > $(LOS_MISMATCH_RUNS)/$$corner.log 2>&1; \
-	  echo "los-mismatch $$corner: exit $$?"; \
+	  mkdir -p $(MISMATCH_RUNS)/los $(MISMATCH_RUNS)/imon; \
+	  $(MISMATCH_SIM) los --corner $$corner --samples 20 --at imean=10u -j $(MISMATCH_J) \
+	    --out $(MISMATCH_RUNS)/los/$$corner > $(MISMATCH_RUNS)/los/$$corner.log 2>&1; \
+	  echo "mismatch los $$corner: exit $$?"; \
+	  $(MISMATCH_SIM) imon --corner $$corner --samples 20 -j $(MISMATCH_J) \
+	    --out $(MISMATCH_RUNS)/imon/$$corner > $(MISMATCH_RUNS)/imon/$$corner.log 2>&1; \
+	  echo "mismatch imon $$corner: exit $$?"; \
 	done
-	$(TCLSH) scripts/los_mismatch.tcl $(LOS_MISMATCH_RUNS) doc/los_mismatch.md
+	@for corner in tt slow cold fast fast_hot; do \
+	  mkdir -p $(MISMATCH_RUNS)/psr; \
+	  $(MISMATCH_SIM) psr --corner $$corner --samples 20 --at imean=10u,200u --at track_forced=1 \
+	    -j $(MISMATCH_J) --out $(MISMATCH_RUNS)/psr/$$corner > $(MISMATCH_RUNS)/psr/$$corner.log 2>&1; \
+	  echo "mismatch psr $$corner: exit $$?"; \
+	done
 
 unit:
 	$(TCLSH) tests/unit/all.tcl
