@@ -204,7 +204,11 @@ proc eyeplot::is_png {path} {
 # complete PNG is renamed onto the output, so a failed run leaves none.
 proc eyeplot::run_gnuplot {script_path partial out} {
     variable gnuplot
-    if {[catch {exec {*}$gnuplot $script_path 2>@1} output]} {
+
+    # The scripts are UTF-8 (micro and degree signs). Under the C locale of a
+    # bare CI shell gnuplot warns that it cannot convert them, so it runs
+    # under C.UTF-8.
+    if {[catch {exec env LC_ALL=C.UTF-8 {*}$gnuplot $script_path 2>@1} output]} {
         error "gnuplot failed: [string trim $output]"
     }
     if {[string trim $output] ne ""} {

@@ -33,95 +33,92 @@ A signal detector (sigdet) on la2's outputs and the logic los_ctrl, clocked at 4
 
 ## 1 Results
 
-Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5e89469, unless another run is named. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
+Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 3662ea4, unless another run is named. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. Every bench runs the logic in Icarus, and only the LOS, step and tracking benches clock it. The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
 | Bit errors, PRBS7 at 20 uA p-p | 0 | 0 | 0 | every corner |
-| Transimpedance (ohm), extracted TIA | >= 1300 | 1720 | 1456 | fast_hot, 200 uA |
-| Chain -3 dB bandwidth (MHz) | >= 600 | 1045 | 896 | slow, 200 uA |
-| Eye opening at 1 Gb/s (mV) | >= 300 | 515 | 450 | fast_hot, 200 uA |
-| Deterministic jitter (UI p-p) | <= 0.2 | 0.022 | 0.047 | cold, 200 uA |
-| Input noise to 1 GHz (uA rms) | <= 0.7 | 0.31 | 0.34 | fast_hot, 200 uA |
-| Supply ripple, equivalent input (uA peak, worst of 20 mismatch samples) | <= 0.5 | 0.056 | 0.135 | cold, 200 uA |
-| Supply power (mW) | <= 95 | 42.9 | | typical only |
+| Transimpedance (ohm), extracted TIA | >= 1300 | 1719 | 1455 | fast_hot, 200 uA |
+| Chain -3 dB bandwidth (MHz) | >= 600 | 1035 | 887 | slow, 200 uA |
+| Eye opening at 1 Gb/s (mV) | >= 300 | 516 | 451 | fast_hot, 200 uA |
+| Deterministic jitter (UI p-p) | <= 0.2 | 0.017 | 0.030 | cold, 200 uA |
+| Input noise to 1 GHz (uA rms) | <= 0.7 | 0.30 | 0.33 | fast_hot, 200 uA |
+| Supply ripple, equivalent input (uA peak, worst of 20 mismatch samples) | <= 0.5 | 0.045 | 0.142 | cold, 10 uA |
+| Supply power (mW) | <= 95 | 44.1 | | typical only |
 | Headroom, least Vds - Vdsat la1 to drv (mV) | >= 0 | | 70.3 | cold only |
-| TIA phase margin (deg) | >= 45 | 67.1 | 64.2 | cold, 10 uA |
-| Dark-current loop phase margin (deg) | >= 60 | 78.8 | 78.6 | fast, 200 uA |
-| Offset loop phase margin (deg) | >= 60 | 92.6 | 92.0 | fast, 200 uA |
-| Power-up to both loops settled (us) | <= 10 | 3.1 | 4.1 | slow, 200 uA |
-| Model chain bandwidth against the transistors' (%), model and extracted TIA | <= 10 | 1.01 | 1.39 | fast |
-| Eye at 1.25 Gb/s, stretch (mV) | >= 300 | 509 | 452 | fast_hot, 200 uA |
-| Jitter at 200 uA p-p on 200 uA, stretch (UI p-p) | <= 0.25 | 0.046 | 0.124 | cold |
+| TIA phase margin (deg) | >= 45 | 67.0 | 64.2 | cold, 10 uA |
+| Dark-current loop phase margin (deg) | >= 60 | 70.7 | 69.4 | fast, 200 uA |
+| Offset loop phase margin (deg) | >= 60 | 92.5 | 91.8 | fast, 200 uA |
+| Power-up to both loops settled (us) | <= 10 | 2.6 | 3.5 | slow, 10 uA |
+| Model chain bandwidth against the transistors' (%), model and extracted TIA | <= 10 | 1.02 | 1.47 | fast |
+| Eye at 1.25 Gb/s, stretch (mV) | >= 300 | 512 | 453 | fast_hot, 200 uA |
+| Jitter at 200 uA p-p on 200 uA, stretch (UI p-p) | <= 0.25 | 0.044 | 0.109 | cold |
+| Logic testbench failures and unknown outputs after reset (logic_function, logic_reset) | 0 | 0 | | no corner |
+| Logic routed and timed through OpenROAD (five rows) | | not built | | on the pending list |
 
 The project adds rows of its own for a mismatched chain, which must pass data without trim, and for the fast_hot corner, which the locked supply rejection row does not list. They are listed in the following table, from the same run.
 
 | Row | Limit | Worst | Worst at |
 |---|---|---|---|
-| Settled output offset referred to the input, 20 mismatch samples at every corner and fast_hot (uA) | <= 2 | 1.23 | fast_hot, 10 uA |
-| Supply ripple, equivalent input, 20 mismatch samples at fast_hot (uA peak) | <= 0.5 | 0.106 | fast_hot, 200 uA |
-| Eye opening, 20 mismatch samples at the typical corner and fast_hot (mV) | >= 300 | 437 | fast_hot, 10 uA |
+| Settled output offset referred to the input, 20 mismatch samples at every corner and fast_hot (uA) | <= 2 | 0.54 | fast_hot, 10 uA |
+| Supply ripple, equivalent input, 20 mismatch samples at fast_hot (uA peak) | <= 0.5 | 0.102 | fast_hot, 200 uA |
+| Eye opening, 20 mismatch samples at the typical corner and fast_hot (mV) | >= 300 | 431 | fast_hot, 200 uA |
 | Bit errors, 20 mismatch samples at the typical corner and fast_hot | 0 | 0 | both corners |
 
-`signoff run signoff/krait_rx.toml` ends SIGNOFF PASS in that run, with both planted circuit faults caught. The drawn TIA is signed off alone by `signoff run signoff/tia.toml`, which also ends SIGNOFF PASS, and whose results from the same CI run are listed in the following table.
+The rows of the detector, the squelch, the monitor and the loops' two modes are the project's own, and run at every corner and fast_hot unless the table says otherwise. The LOS bench applies 16 uA p-p of PRBS7 for 0.5 us and then 4 uA p-p (10 uA mean) or no modulation (200 uA mean), with CLK at 40 MHz and SQ_EN high. The level bench ramps the amplitude of PRBS7 from 3.5 to 20 uA p-p and back and takes each level as the geometric mean of its two crossings. The step benches bring the light from dark to a 200 uA mean with 20 uA p-p (step_up) and remove it while the loops track (step_down). The tracking bench runs the 600 bits of 2^15-1 from bit 968, the model's worst at tt, 3.7 us after the logic has changed to tracking. Their results are listed in the following table, from the same run.
+
+| Row | Limit | Typical | Worst | Worst at |
+|---|---|---|---|---|
+| los_clear, LOS low after the signal starts (us) | <= 0.5 | 0.303 | 0.353 | cold, 10 uA |
+| los_set, LOS high after the signal falls (us) | <= 0.5 | 0.328 | 0.353 | slow, 10 uA |
+| los_assert_level, code 0 (uA p-p) | 4 to 10 | 6.10 | 4.76 and 8.62 | fast and fast_hot |
+| los_hysteresis, deassert over assert level, code 0 | >= 1.4 | 1.58 | 1.46 | slow |
+| squelch, least OUTN - OUTP while squelched (mV) | >= 200 | 242 | 234 | fast, 10 uA |
+| squelch_release, eye from 100 ns after LOS falls (mV) | >= 300 | 517 | 408 | fast_hot, 200 uA |
+| squelch_release_errors | 0 | 0 | 0 | every corner |
+| squelch_release_step, the same after a step from dark to 200 uA (mV), tt and slow | >= 300 | @@UP-TT@@ | @@UP-WORST@@ | |
+| squelch_release_step_errors, tt and slow | 0 | 0 | 0 | both corners |
+| los_mean_step, LOS high after the light goes while tracking (us), tt and slow | <= 0.5 | @@DN-TT@@ | @@DN-WORST@@ | slow |
+| los_mean_step_acquisition, loops back in acquisition after LOS (ns), tt and slow | <= 50 | 25 | 25 | both corners |
+| imon, worst IMON error at 10, 50 and 200 uA as a share of 5% plus 0.2 uA of the mean over 10 | <= 1 | 0.12 | 0.25 | fast_hot |
+| track_stability_dcc, phase margin in tracking (deg) | >= 60 | 81.9 | 80.4 | fast, 200 uA |
+| track_stability_osc, phase margin in tracking (deg) | >= 60 | 91.9 | 91.1 | fast, 200 uA |
+| tracking_model_jitter, model in tracking, whole 2^15-1 and a 72-bit run (UI p-p) | <= 0.1 | 0.055 | 0.079 | fast |
+| tracking_model_eye, the same (mV) | >= 300 | 495 | 449 | fast_hot |
+| tracking, transistors on the model's worst 600 bits (UI p-p), tt and fast | <= 0.15 | @@TRK-TT@@ | @@TRK-WORST@@ | fast, 100 uA |
+| tracking_errors, tt and fast | 0 | 0 | 0 | both corners |
+
+The mismatch rows of the new blocks (los_clear and los_set over 20 samples at tt and fast_hot at a 10 uA mean, imon over 20 samples at tt and fast_hot, and the offset in tracking over 20 samples at five corners and both means) do not fit the CI budget and run by `make mismatch`, which writes doc/mismatch.md. There LOS clears within 0.378 us and sets within 0.353 us in every sample, and the offset in tracking is at most 0.55 uA (fast_hot, 10 uA). imon_mismatch is missed. Its worst sample uses 2.05 times its allowance at tt and 2.28 times at fast_hot, and 15 of the 40 samples are over. The error comes from the TIA's own input offset, the mismatch of its feedback resistors and that of each sink against its copy (design note "Monitor error set by the TIA's own offset").
+
+`signoff run signoff/krait_rx.toml` ends SIGNOFF OPEN in that run, with only the five rows of the logic's flow failing, and all three planted faults caught. The drawn TIA is signed off alone by `signoff run signoff/tia.toml`, which ends SIGNOFF PASS, and whose results from the same CI run are listed in the following table.
 
 | Check | Limit | Result |
 |---|---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no error | no error |
 | LVS against the schematic | match | match, 23 devices |
-| Transimpedance of the extracted TIA, worst corner (ohm) | >= 1300 | 1457 (fast, 200 uA), 1720 at tt |
+| Transimpedance of the extracted TIA, worst corner (ohm) | >= 1300 | @@TIA-ZT@@ |
 | Planted layout fault (R4 landed on OUTN) | caught | caught by lvs |
 | Cell area (um2) | | 7429 (63.9 x 116.2 um) |
 
-signoff/tia.toml lists the TIA alone. Listed with no layout, dcc, la_stage, osc, drv and bias would hold its row as met on the schematic until every block is drawn, so the bench takes them from its own include of the top netlist as the TIA's load and bias (design note "TIA configuration with undrawn blocks"). The extracted inputs carry 32.0 fF (IN) and 35.6 fF (INB) of wiring, and the outputs 37.1 fF (OUTP) and 38.2 fF (OUTN), 7 to 8 fF over the plan's 30 fF (design note "TIA layout", section 3, from `signoff extract signoff/tia.toml tia`). The top cell keeps its 10 fF estimates on tia_p and tia_n for the route from the TIA's edge to la1, which no layout carries yet.
+signoff/tia.toml lists the TIA alone. Listed with no layout, the other blocks would hold its row as met on the schematic until every block is drawn, so the bench takes them from its own include of the top netlist as the TIA's load and bias (design note "TIA configuration with undrawn blocks"). The extracted inputs carry 32.0 fF (IN) and 35.6 fF (INB) of wiring, and the outputs 37.1 fF (OUTP) and 38.2 fF (OUTN), 7 to 8 fF over the plan's 30 fF (design note "TIA layout", section 3, from `signoff extract signoff/tia.toml tia`). The top cell keeps its 10 fF estimates on tia_p and tia_n for the route from the TIA's edge to la1, which no layout carries yet.
 
-Each block's benches were also run at the crossings of the specification's ranges, outside CI, by `make crossings`, which writes doc/crossings.md (extracted TIA). Every row is met at all 13 corners and crossings there, the model's agreement too (at most 1.65%, at ff, 1.98 V, -20 C with high passives). The model's runs there were made on commit 5e89469, the other benches' on commit 5022daa, whose circuits are the same. The least eye is 422.3 mV, at ss, 1.62 V, -20 C with low passives, where the eye bench with 20 fixed-seed mismatch samples, run once outside CI, gives 406.5 mV in its worst sample and no bit error. The least headroom is 67.2 mV, at the slow corner.
+Each block's benches were also run at the crossings of the specification's ranges, outside CI, by `make crossings`, which writes doc/crossings.md (extracted TIA). That record predates the detector, the monitor and the loop modes, and `make crossings`, which now holds their benches, has not been run again. In that record every row is met at all 13 corners and crossings, the model's agreement too (at most 1.65%, at ff, 1.98 V, -20 C with high passives), the least eye is 422.3 mV (ss, 1.62 V, -20 C with low passives) and the least headroom is 67.2 mV, at the slow corner.
 
 The chain's real-number model (model/, SystemVerilog in Icarus) takes every parameter at the corner of its run from each block's own AC, DC and step runs, and its sine sweep gives the chain's -3 dB point. Its figures are listed in the following table, from the model bench of the same sign-off run (the transistors' column is the bench's own run of the chain_ac deck at a 100 uA mean).
 
 | Corner | Model (MHz) | Transistors (MHz) | Error (%) |
 |---|---|---|---|
-| tt | 1056.6 | 1046.0 | +1.01 |
-| slow | 901.9 | 898.3 | +0.40 |
-| cold | 1109.8 | 1101.2 | +0.78 |
-| fast | 1238.9 | 1221.9 | +1.39 |
-| fast_hot | 1022.5 | 1030.7 | -0.80 |
+| tt | 1047.2 | 1036.7 | +1.02 |
+| slow | 893.6 | 890.1 | +0.39 |
+| cold | 1098.8 | 1090.9 | +0.73 |
+| fast | 1227.9 | 1210.2 | +1.47 |
+| fast_hot | 1013.8 | 1021.8 | -0.78 |
 
-Two circuit slips are planted by signoff in copies of the project, and each must fail its row: the dark-current transconductor's inputs swapped (startup row), and the la_stage input pair drawn at L = 1.5 um in place of 0.15 um (bandwidth row, 280 to 350 MHz at the five corners). Both are caught in the same sign-off run. Under the second, the model bench at tt reads 280.5 MHz against 1056.6 MHz on the clean design (`signoff sim` on a patched copy, design review, section 6). A third slip, los_ctrl's deassert counter fed from det_lo, came after that run and is aimed at the logic_function row.
+Three slips are planted by signoff in copies of the project, and each must fail its row: the dark-current transconductor's inputs swapped (startup row), the la_stage input pair drawn at L = 1.5 um in place of 0.15 um (bandwidth row), and los_ctrl's deassert counter fed from det_lo (logic_function row). All three are caught in the same sign-off run. Under the second, the model bench at tt read 280.5 MHz against 1056.6 MHz on the design of commit 5e89469 (`signoff sim` on a patched copy, design review, section 6).
 
 The long eyes run on the model by `make model-eye` (doc/model_eye.md, parameters of the model bench at tt, loops in acquisition) read 495.2 mV and 0.030 UI of jitter for 32767 bits of PRBS7, and 494.1 mV and 0.274 UI for 32767 bits of a PRBS of 2^15-1 at 1 Gb/s, with no bit error. The model's eye falls to 300 mV at 3.01 Gb/s.
 
-The model's jitter agrees with the transistors' within 0.03 UI on the 600 bits after the seed of 2^15-1 in tracking at 10 and 200 uA (0.029 against 0.028 UI, 0.031 against 0.030 UI) and in acquisition at 10 uA (0.236 against 0.263 UI), and reads 0.044 UI low in acquisition at 200 uA (0.246 against 0.290 UI), from `make model-jitter` (doc/model_jitter.md, tracking bench at tt on the extracted TIA, model bench at tt and each mean). In tracking, the model bench reads at most 0.080 UI of jitter and at least 449 mV of eye over the five corners, on the whole 2^15-1 sequence and a 72-bit run of ones (`signoff sim signoff/krait_rx.toml model --samples 0 -j 1` at each corner, outside CI).
-
-The detector, the monitor, the loop modes and the logic came after commit 5e89469, so their rows are not in the run above. Their figures are listed in the following table, from `signoff sim signoff/krait_rx.toml BENCH` at one corner a run, outside CI, on the extracted TIA with the other blocks from their schematics. The los, step_up, step_down and tracking benches run the logic in Icarus with CLK at 40 MHz, and the first three with SQ_EN high. The LOS bench applies 16 uA p-p of PRBS7 on a 10 uA mean for 0.5 us and then 4 uA p-p, and the level bench ramps the amplitude of PRBS7 from 3.5 to 20 uA p-p and back and takes each level as the geometric mean of its crossings up and down. The step benches bring the light from dark to a 200 uA mean with 20 uA p-p (step_up) and remove it while the loops track (step_down).
-
-| Row | Limit | Typical (tt) | Other run | Bench |
-|---|---|---|---|---|
-| los_clear, LOS low after the signal starts (us) | <= 0.5 | 0.303 | 0.303 at fast | los, 10 uA |
-| los_set, LOS high after the fall to 4 uA p-p (us) | <= 0.5 | 0.328 | 0.353 at fast | los, 10 uA |
-| squelch, least OUTN - OUTP while squelched (mV) | >= 200 | 242 | 234 at fast | los, 10 uA |
-| squelch_release, eye from 100 ns after LOS falls (mV) | >= 300 | 517, 0.015 UI of jitter | 487 at fast | los, 10 uA |
-| squelch_release_errors | 0 | 0 | 0 at fast | los, 10 uA |
-| los_clear, los_set, squelch and squelch_release at 200 uA | as above | @@FIG-LOS200@@ | | los, 200 uA |
-| los_assert_level, code 0 (uA p-p) | 4 to 10 | 6.10 | 4.76 at fast to 8.60 at fast_hot | los_levels |
-| los_hysteresis, deassert over assert level, code 0 | >= 1.4 | 1.57 | 1.47 at slow | los_levels |
-| squelch_release_step, eye from 100 ns after LOS falls (mV) | >= 300 | 491, 0.42 UI of jitter | 512 at slow, 0.52 UI | step_up |
-| squelch_release_step_errors | 0 | 0 | 0 at slow | step_up |
-| los_mean_step (us) and los_mean_step_acquisition (ns) | <= 0.5, <= 50 | 0.428, 25 | @@FIG-STEP-SLOW@@ at slow | step_down |
-| imon, worst error at 10, 50 and 200 uA as a share of its allowance | <= 1 | 0.12 | | imon |
-| imon_mismatch, worst of 20 samples at tt and fast_hot | <= 1 | 0.77 to 0.91 uA at 10 and 50 uA against 0.25 and 0.45 uA, missed | 4.0 uA in sample 19 at fast_hot, 200 uA, against 1.2 uA, missed | imon |
-| track_stability_dcc (deg) | >= 60 | 83 (10 uA), 82 (200 uA) | | dcc_loop, track_forced=1 |
-| track_stability_osc (deg) | >= 60 | not quoted, unity gain at 62.6 kHz | | osc_loop, track_forced=1 |
-| offset_tracking, worst of 20 samples (uA) | <= 2 | 0.20 | 0.45 at fast_hot | psr, track_forced=1 |
-| tracking_model_jitter (UI p-p) | <= 0.1 | 0.054 | 0.080 at fast, worst of five corners | model |
-| tracking_model_eye (mV) | >= 300 | | 449 at fast_hot, least of five corners | model |
-| tracking, jitter on the model's worst 600 bits of 2^15-1 (UI p-p) | <= 0.15 | @@FIG-TRACKING@@ | fast not quoted | tracking, 100 uA |
-| tracking_errors | 0 | 0 in the earlier run | fast not quoted | tracking, 100 uA |
-| Supply power with the detector, monitor and logic (mW) | <= 95 | 43.8 | | los, 10 uA |
-
-The levels were measured before the detector's coupling moved from 1 to 1.5 MHz, and the level bench at tt after that change reads @@FIG-LEVELS-TT@@. The tracking bench read 0.043 UI with no bit error at tt before the latest detector and slew boost changes, on the 600 bits from bit 968 of 2^15-1 and from 3.7 us after the logic's change to tracking. The step_up eye opens with no bit error, but its jitter stays high because the offset loop is still settling from the step over that window. In acquisition the loop benches at tt read a unity gain of 0.52 and 0.62 MHz with 74 and 71 degrees for the dark-current loop (10 and 200 uA) and 0.53 MHz with 92 degrees for the offset loop, and the startup bench reads 2.6 us at 10 uA and 2.1 us at 200 uA, with the dark-current loop's slew boost.
-
-Not every new row has been run outside CI. At a 10 uA mean the LOS bench ran at tt and fast only, so its rows at slow, cold and fast_hot are judged by the sign-off run alone. The 20 mismatch samples of los_clear and los_set at tt and fast_hot do not run in CI, and `make los-mismatch` runs them and writes doc/los_mismatch.md (@@FIG-LOSMM@@). The mean steps run at tt and slow only, and the tracking rows at tt and fast. The logic bench's rows (logic_function and logic_reset) run in CI and are not quoted here, and the five rows of the logic's OpenROAD flow have no bench yet.
+The model's jitter agrees with the transistors' within 0.03 UI on the 600 bits after the seed of 2^15-1 in tracking at 10 and 200 uA (0.029 against 0.028 UI, 0.031 against 0.030 UI) and in acquisition at 10 uA (0.236 against 0.263 UI), and reads 0.044 UI low in acquisition at 200 uA (0.246 against 0.290 UI), from `make model-jitter` (doc/model_jitter.md, tracking bench at tt on the extracted TIA, model bench at tt and each mean). That miss is on the pending list. The transistor runs of that record came before the detector's last changes and the dark-current loop's slew boost, and have not been run again.
 
 The datasheet is doc/datasheet.rst. Its curves (chain response, eyes at the typical corner, input noise density, supply rejection against frequency and the TIA's layout) are drawn into doc/plots/ by `make plots`, with gnuplot from the chain_ac, eye, noise and psr benches at tt (extracted TIA) and with the klayout module from the GDS that `signoff extract` writes.
 
@@ -131,7 +128,7 @@ The datasheet is doc/datasheet.rst. Its curves (chain response, eyes at the typi
 
 ![Layout of the TIA](doc/plots/tia_layout.png)
 
-signoff/pending, which CI prints, lists what is not built yet and every row not met. It holds the five rows of the logic's OpenROAD flow, which is not built yet, and imon_mismatch, whose error comes from the TIA's own offset and the match of its sinks (design note "Monitor error set by the TIA's own offset").
+signoff/pending, which CI prints, lists what is not built yet and every row not met. It holds the five rows of the logic's OpenROAD flow, which is not built yet, imon_mismatch, the mismatch rows that run outside CI, the model's jitter in acquisition at 200 uA, the CI budget and the crossings record, each with its figure.
 
 ## 2 Use
 
@@ -147,7 +144,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 | `make model-eye` | Runs the long model eyes (PRBS7 and 2^15-1, 32767 bits each at 1 Gb/s) and the search for the rate where the model's eye falls to 300 mV, and writes doc/model_eye.md with the eye and the jitter of each. MODEL_PARAMS=FILE takes another parameter file |
 | `make model-jitter` | Runs the tracking bench at tt in acquisition and in tracking at 10 and 200 uA on the 600 bits after the seed of 2^15-1, the model bench at both means and the model on the same stretch, and writes doc/model_jitter.md. It exits 1 where the model's jitter misses the transistors' by more than 0.03 UI. MODEL_JITTER_J sets the runs at once (2) |
 | `make crossings` | Runs every bench at the corners and crossings of benches/crossings.toml and writes doc/crossings.md |
-| `make los-mismatch` | Runs the LOS bench with 20 mismatch samples at tt and fast_hot at a 10 uA mean (benches/los_mismatch.toml) and writes doc/los_mismatch.md. LOS_MISMATCH_J sets the runs at once (4) |
+| `make mismatch` | Runs the mismatch rows of the new blocks outside CI (benches/mismatch.toml): the LOS and imon benches with 20 samples at tt and fast_hot, and the psr bench in tracking with 20 samples at five corners, and writes doc/mismatch.md. MISMATCH_J sets the runs at once (4) |
 
 ## 3 Layout of the project
 
@@ -157,11 +154,11 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 | layout/ | The Magic Tcl script that draws the TIA |
 | model/ | The real-number SystemVerilog model, one module a block, its sweep, eye and logic testbenches, and the parameter file of the logic testbench |
 | rtl/ | The loss-of-signal logic (los_ctrl), its wrapper for d_cosim and its reset test |
-| benches/ | Plain ngspice decks, one per bench, the shared fixture (photodiode, bias source, logic pins, line load), the two views of the logic (running in Icarus, held at its reset levels), and the configurations of the crossings and of the LOS mismatch runs |
-| scripts/ | PRBS7 source, eye measurement, curves and eye plot, layout plot, crossings' table, the loop-break runner of the stability benches, and the model's fit, bench, runner, long eyes and jitter record, and the logic bench |
+| benches/ | Plain ngspice decks, one per bench, the shared fixture (photodiode, bias source, logic pins, line load), the two views of the logic (running in Icarus, held at its reset levels), and the configurations of the crossings, of the mismatch runs outside CI and of the detector's design benches (sigdet.toml) |
+| scripts/ | PRBS7 source, eye measurement, curves and eye plot, layout plot, crossings' table, the loop-break runner of the stability benches, and the model's fit, bench, runner, long eyes and jitter record, the logic bench and the record of the mismatch runs |
 | signoff/ | Sign-off configurations, the copied limits and the pending list |
 | tests/ | Unit tests (tests/unit), their inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | Datasheet and its curves (doc/plots), design review, crossings' table, the model's long eyes and its jitter against the transistors, and one note per design failure met (doc/notes) |
+| doc/ | Datasheet and its curves (doc/plots), design review, crossings' table, the model's long eyes and its jitter against the transistors, the mismatch runs outside CI, and one note per design failure met (doc/notes) |
 
 ## 4 Run times
 
