@@ -4,12 +4,12 @@
 * PRBS7 whose amplitude rises exponentially from 3.5 to 20 uA p-p over
 * 1.2 us, holds for 100 ns and falls back over 1.2 us. DET_LO and DET_HI
 * each switch once on the way up and once on the way down. The filter and
-* comparator lag the ramp by some 60 ns, which reads about 9% high on the
+* comparator lag the ramp by some 60 ns, which reads about 11% high on the
 * way up and as much low on the way down, so each level is the geometric
 * mean of its two crossings. That mean also drops the comparators' own
 * hysteresis of about 3 mV, which puts the assert level above and the
 * deassert level below the ones that LOS acts on: the ratio printed is the
-* smaller one. The logic is held; the bench reads the detector's outputs.
+* smaller one. The logic stays in reset; the bench reads the detector.
 * The level code comes from level1 and level0 of the fixture.
 .param imean=10u rate=1e9 alow=3.5u ahigh=20u
 .param tstart=150n tramp=1200n thold=100n
@@ -22,7 +22,7 @@
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/los_levels.inc
 .include fixture.sp
-.include logic_held.sp
+.include logic_running.sp
 
 Vdd    VDD    0      {vdd}
 

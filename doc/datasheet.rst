@@ -289,21 +289,22 @@ that do not test loss of signal or tracking hold CLK still and RST_N low,
 which leaves the loops in acquisition, LOS high and the output unsquelched.
 
 The measured figures are listed in the following table. They come from
-single-corner runs by `signoff sim`, outside the CI run of section 4, on the
-extracted TIA with the other blocks from their schematics. The los, step_up
-and step_down benches run the logic in Icarus with CLK at 40 MHz and SQ_EN
-high, and the others hold it in reset. The detector's own supply current
-and load come from the sigdet cell alone on its schematic. The LOS bench
-applies
-16 uA p-p of PRBS7 on a 10 uA mean for 0.5 us, then 4 uA p-p. The levels
-bench ramps the amplitude of PRBS7 exponentially from 3.5 to 20 uA p-p over
-1.2 us and back at a 10 uA mean, and takes each level as the geometric mean
-of its crossings up and down. That mean cancels the filter's lag, but it
-also drops the comparators' own hysteresis of about 3 mV, so it reads the
-assert level a little high and the deassert level a little low against the
-levels that LOS acts on, and the ratio errs low. The step_up bench brings the light from dark to a
+the sign-off run that `.ci/run` made on a clean clone of commit 05c0b81,
+on the extracted TIA with the other blocks from their schematics, unless a
+row names another run. The tt column is the worse of the two means at tt,
+and the worst column the worst over the five corners. The los, step_up,
+step_down and tracking benches clock the logic in Icarus with CLK at
+40 MHz and SQ_EN high, and the others hold it in reset. The LOS bench
+applies 16 uA p-p of PRBS7 for 0.5 us, then 4 uA p-p on a 10 uA mean or no
+modulation on a 200 uA mean. The levels bench ramps the amplitude of PRBS7
+exponentially from 3.5 to 20 uA p-p over 1.2 us and back at a 10 uA mean,
+and takes each level as the geometric mean of its crossings up and down.
+That mean cancels the filter's lag, but it also drops the comparators' own
+hysteresis of about 3 mV, so it reads the assert level a little high and
+the deassert level a little low against the levels that LOS acts on, and
+the ratio errs low. The step_up bench brings the light from dark to a
 200 uA mean with 20 uA p-p, and the step_down bench removes it from a
-200 uA mean while the loops track.
+200 uA mean while the loops track. Both run at tt and slow only.
 
 .. list-table::
    :header-rows: 1
@@ -312,72 +313,67 @@ levels that LOS acts on, and the ratio errs low. The step_up bench brings the li
    * - Figure
      - Limit
      - tt
-     - Other corner
+     - Worst (corner)
      - Bench
    * - LOS cleared after the signal starts (us)
      - <= 0.5
      - 0.303
-     - 0.303 (fast)
-     - los, 10 uA
-   * - LOS set after the fall to 4 uA p-p (us)
+     - 0.353 (cold)
+     - los
+   * - LOS set after the signal falls (us)
      - <= 0.5
      - 0.328
-     - 0.353 (fast)
-     - los, 10 uA
+     - 0.353 (slow)
+     - los
    * - Squelched output, least of OUTN - OUTP (mV)
      - >= 200
      - 242
      - 234 (fast)
-     - los, 10 uA
+     - los
    * - Eye from 100 ns after LOS falls, 16 uA p-p (mV)
      - >= 300
      - 517
-     - 487 (fast)
-     - los, 10 uA
+     - 408 (fast_hot)
+     - los
    * - Jitter in that eye (UI p-p)
      -
      - 0.015
-     -
-     - los, 10 uA
+     - 0.023 (slow)
+     - los
    * - Bit errors in that eye
      - 0
      - 0
-     - 0 (fast)
-     - los, 10 uA
+     - 0
+     - los
    * - Supply power (mW)
      - <= 95
-     - 43.8
+     - 44.1
      -
-     - los, 10 uA
+     - eye, tt only
    * - Assert level, code 0 (uA p-p)
      - 4 to 10
      - 6.10
-     - 4.76 (fast) to 8.60 (fast_hot)
+     - 4.76 (fast), 8.62 (fast_hot)
      - los_levels
    * - Deassert level, code 0 (uA p-p)
      -
-     - 9.58
-     - 7.70 (fast) to 13.87 (fast_hot)
+     - 9.61
+     - 7.71 (fast), 13.89 (fast_hot)
      - los_levels
    * - Deassert over assert level, code 0
      - >= 1.4
-     - 1.57
-     - 1.47 (slow)
+     - 1.58
+     - 1.46 (slow)
      - los_levels
    * - LOS cleared after the light returns (us)
      -
-     - 0.55
-     - 0.65 (slow)
-     - step_up
-   * - Loops in tracking after the light returns (us)
-     -
-     - 1.55
-     -
+     - 0.553
+     - 0.653 (slow)
      - step_up
    * - Eye from 100 ns after LOS falls, 20 uA p-p (mV)
      - >= 300
-     - 491
-     - 512 (slow)
+     - 490
+     - 511 (slow)
      - step_up
    * - Jitter in that eye (UI p-p)
      -
@@ -387,51 +383,49 @@ levels that LOS acts on, and the ratio errs low. The step_up bench brings the li
    * - Bit errors in that eye
      - 0
      - 0
-     - 0 (slow)
+     - 0
      - step_up
    * - LOS set after the light is lost while tracking (us)
      - <= 0.5
      - 0.428
-     -
+     - 0.478 (slow)
      - step_down
    * - Loops back in acquisition after LOS is set (ns)
      - <= 50
      - 25
-     -
+     - 25
      - step_down
-   * - Start-up to a settled chain, 10 and 200 uA (us)
+   * - Start-up to a settled chain (us)
      - <= 10
-     - 2.6, 2.1
-     -
+     - 2.6
+     - 3.5 (slow)
      - startup
    * - IMON error at 10, 50 and 200 uA, share of the allowance
      - <= 1
      - 0.12
-     -
+     - 0.25 (fast_hot)
      - imon
    * - Detector supply current (uA)
      -
-     - 573
+     - 592
      -
-     - sigdet_supply, sigdet alone
+     - sigdet_supply, sigdet alone, schematic
    * - Detector load on each la2 output (fF)
      -
      - 10.7
      -
-     - AC deck, sigdet alone
+     - AC deck, sigdet alone, schematic
 
-The levels were measured at the five corners before the detector's coupling
-moved from 1 to 1.5 MHz. At tt the levels bench after that change reads
-@@FIG-LEVELS-TT@@. At a 200 uA mean, where the signal falls to no
-modulation, the LOS bench reads @@FIG-LOS200@@. At slow the
-step_down bench reads @@FIG-STEP-SLOW@@.
-
-The step_up eye has no bit error, but its jitter of 0.42 UI
-at tt and 0.52 UI at slow comes from the offset loop, which is still
-settling from the step over that window.
+The detector's supply current comes from `signoff sim benches/sigdet.toml
+sigdet_supply` at tt, and its load from the design note "Detector
+preamplifier bandwidth". The step_up eye has no bit error, but its jitter
+comes from the offset loop, which is still settling from the step over that
+window.
 
 The loops in both modes are listed in the following table, from the
-dcc_loop and osc_loop benches at tt with track_forced=1 for tracking.
+dcc_loop and osc_loop benches of the same sign-off run, at tt, with
+track_forced=1 for tracking. The unity-gain frequencies come from the
+runs' own logs.
 
 .. list-table::
    :header-rows: 1
@@ -443,32 +437,28 @@ dcc_loop and osc_loop benches at tt with track_forced=1 for tracking.
    * - Dark-current loop unity gain, 10 and 200 uA
      - 0.52, 0.62 MHz
      - 52, 62 kHz
-   * - Dark-current loop phase margin, 10 and 200 uA (deg)
-     - 74, 71
-     - 83, 82
    * - Offset loop unity gain
      - 0.53 MHz
      - 62.6 kHz
-   * - Offset loop phase margin (deg)
-     - 92
-     -
+   * - Dark-current loop phase margin, worse mean at tt (deg)
+     - 70.7
+     - 81.9
+   * - Offset loop phase margin, worse mean at tt (deg)
+     - 92.5
+     - 91.9
+   * - Worst phase margin over the five corners (deg)
+     - 69.4 (dcc, fast), 91.8 (osc, fast)
+     - 80.4 (dcc, fast), 91.1 (osc, fast)
 
-The offset loop's phase margin in tracking is held by the
-track_stability_osc row and is not quoted here. In tracking, the settled
-offset referred to the input reads at most 0.20 uA at tt and 0.45 uA at
-fast_hot over 20 mismatch samples, against 2 uA (psr bench with
-track_forced=1).
-
-Several runs are missing from the tables above. At a 10 uA mean the LOS
-bench was run at tt and fast only, so slow, cold and fast_hot are left to
-the sign-off run. Its 20 mismatch samples at tt and fast_hot at a 10 uA mean
-run outside CI by `make los-mismatch`, which writes the record "krait-rx
-loss of signal over mismatch" (@@FIG-LOSMM@@). The mean steps run at tt and
-slow only. Level codes 1 to 3 were not measured. The monitor misses its
-mismatch row (20 samples at tt and fast_hot), with worst samples of 0.77 to
-0.91 uA at tt at 10 and 50 uA mean, against 0.25 and 0.45 uA, and 4.0 uA in
-sample 19 at fast_hot at 200 uA, against 1.2 uA. That row is on the pending
-list (design note "Monitor error set by the TIA's own offset").
+The mismatch rows of these blocks run outside CI by `make mismatch`, which
+writes the record "krait-rx mismatch runs outside CI". There LOS clears
+within 0.378 us and sets within 0.353 us in each of 20 samples at tt and
+fast_hot, and the settled offset in tracking stays within 0.55 uA over
+20 samples at five corners, against 2 uA. The monitor misses its mismatch
+row, whose worst sample uses 2.05 times its allowance at tt and 2.28 times
+at fast_hot (15 of 40 samples over). That row is on the pending list
+(design note "Monitor error set by the TIA's own offset"). Level codes 1
+to 3 were not measured.
 
 2 Pins
 ======
@@ -1284,8 +1274,8 @@ table.
    * - model
      - tracking
      - whole 2^15-1 sequence and a 72-bit run of ones in PRBS7, 100 uA
-     - 0.054 at tt, 0.080 at worst (fast)
-     - model bench at each corner
+     - 0.055 at tt, 0.079 at worst (fast)
+     - model bench, sign-off run of section 1.1
    * - model
      - acquisition
      - 600 bits after the seed of 2^15-1, 10 and 200 uA
@@ -1315,15 +1305,13 @@ table.
      - tracking, logic acting
      - 600 bits from bit 968 of 2^15-1, the model's worst window at tt,
        from 3.7 us after the change to tracking, 100 uA
-     - 0.043
-     - tracking bench at tt, before the latest detector and slew boost
-       changes
+     - 0.043 at tt, 0.065 at fast
+     - tracking bench, sign-off run of section 1.1
 
 No run in the table has a bit error. In tracking the model's eye is at
-least 449 mV over the five corners (fast_hot). The tracking row of the
-sign-off run, the last row's case on the present circuit, reads
-@@FIG-TRACKING@@. That row also runs at fast, the model's worst corner,
-whose transistor figure is not quoted here.
+least 449 mV over the five corners (fast_hot). The last row is the
+tracking row of the sign-off run, at tt and at fast, the model's worst
+corner, with eyes of 508 mV at tt and 478 mV at fast.
 
 On the same 600 bits of 2^15-1, tracking cuts the transistors' jitter about
 ninefold, from 0.263 to 0.028 UI at 10 uA and from 0.290 to 0.030 UI at
@@ -1394,9 +1382,11 @@ their schematics with estimated wire loads in the top cell.
 
 The project is signed off by `signoff run` on each configuration in
 signoff/, which `.ci/run` calls on every landing from a clean clone. Only a
-last line of SIGNOFF PASS is signed off, and both signoff/krait_rx.toml and
-signoff/tia.toml ended SIGNOFF PASS in the run on commit 5e89469. What was run and what was not is
-listed in the following table.
+last line of SIGNOFF PASS is signed off. In the run on commit 05c0b81
+signoff/tia.toml ended SIGNOFF PASS and signoff/krait_rx.toml SIGNOFF OPEN,
+with only the five rows of the logic's flow failing, which are on the
+pending list. What was run and what was not is listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -1430,21 +1420,21 @@ listed in the following table.
        longer than 72
    * - Loss of signal and squelch
      - the LOS rows at the five corners and both means, and the level rows
-       at the five corners (CI). Quoted in section 1.1: tt and fast for the
-       LOS bench, the five corners for the levels bench
-     - the LOS rows' 20 mismatch samples at tt and fast_hot in CI (they run
-       by `make los-mismatch`), level codes 1 to 3
+       at the five corners (CI), their 20 mismatch samples at tt and
+       fast_hot (`make mismatch`, outside CI)
+     - the mismatch samples in CI, level codes 1 to 3
    * - Mean steps
      - step_up and step_down at tt and slow (CI)
      - cold, fast and fast_hot, mismatch
    * - Tracking
      - the tracking rows at tt and fast, 100 uA mean, the loops' stability
-       in tracking at five corners and both means, the offset in tracking
-       with 20 samples at five corners (CI)
+       in tracking at five corners and both means (CI), the offset in
+       tracking with 20 samples at five corners (`make mismatch`, outside
+       CI)
      - the tracking bench with mismatch
    * - Monitor
-     - the imon row at five corners, and with 20 samples at tt and fast_hot
-       (CI)
+     - the imon row at five corners (CI), and with 20 samples at tt and
+       fast_hot (`make mismatch`, outside CI)
      - a met mismatch row: imon_mismatch misses and is on the pending list
    * - Logic
      - the self-checking testbench around the model and the reset test in
@@ -1456,12 +1446,12 @@ listed in the following table.
      - .noise at the five corners, integrated to 1 GHz
      - transient noise, since the devices are silent in transient
    * - Planted faults
-     - three, each caught in the run on commit 5e89469: swapped
+     - four, each caught in the run on commit 05c0b81: swapped
        dark-current transconductor inputs (startup row), la_stage pair at
-       L = 1.5 um (bandwidth row), TIA feedback resistor landed on the wrong
-       output (lvs). A fourth, los_ctrl's deassert counter fed from det_lo,
-       is aimed at the logic_function row.
-     - a catch of the fourth is not quoted here
+       L = 1.5 um (bandwidth row), los_ctrl's deassert counter fed from
+       det_lo (logic_function row), and the TIA feedback resistor landed on
+       the wrong output (lvs, signoff/tia.toml)
+     - 
 
 10 Changes from the GBT-style receiver
 ======================================

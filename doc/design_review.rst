@@ -574,7 +574,8 @@ covers each.
        which transmission gates bypass in acquisition. No hold capacitor
        is switched.
      - track_stability_dcc and track_stability_osc rows (loop benches with
-       track_forced=1), offset_tracking row (20 samples, five corners)
+       track_forced=1), offset_tracking row (20 samples, five corners,
+       `make mismatch` outside CI)
    * - DR13
      - Across the 4 to 10 uA p-p assert window la2 carries 11 to 46 mV
        peak, and a square-law rectifier there gives about 3.1 mV, no more
@@ -584,8 +585,9 @@ covers each.
      - sigdet has a preamplifier, AC coupling, a rectifier and a low-pass
        on la2, the same preamplifier and rectifier on a level ladder for
        the reference, and two comparators.
-     - los_hysteresis row (levels bench), los_clear and los_set rows and
-       their mismatch rows with 20 samples at tt and fast_hot (LOS bench)
+     - los_hysteresis and los_assert_level rows (levels bench), los_clear
+       and los_set rows (LOS bench), and their mismatch rows with
+       20 samples at tt and fast_hot (`make mismatch` outside CI)
    * - DR14
      - IMON reads the IN sink minus the INB sink, which also carries the
        dark-current transconductor's offset over Zt. About 7 mV of offset
@@ -594,8 +596,9 @@ covers each.
      - medium
      - The transconductor is sized for about 1 mV (one sigma). imon reads
        scaled copies of the IN and INB sinks and outputs their difference.
-     - imon row, imon_mismatch row with 20 samples at tt and fast_hot
-       (imon bench)
+     - imon row (imon bench), imon_mismatch row with 20 samples at tt and
+       fast_hot (`make mismatch` outside CI, missed and on the pending
+       list)
    * - DR15
      - A DC-coupled detector reads a saturated chain as signal. With light
        returning from dark to 200 uA it clears LOS while the dark-current
@@ -605,7 +608,9 @@ covers each.
      - high
      - The AC-coupled detector of DR13 reads a saturated chain as no
        signal, so LOS sets and the logic returns the loops to acquisition.
-       Both steps of the mean have their own bench.
+       Both steps of the mean have their own bench. A slew boost lets the
+       dark-current loop leave saturation, and the coupling sits at
+       1.5 MHz.
      - squelch_release_step and squelch_release_step_errors rows (step_up
        bench), los_mean_step and los_mean_step_acquisition rows (step_down
        bench), at tt and slow
@@ -616,9 +621,10 @@ covers each.
      - medium
      - One LOS run a sample serves los_clear, squelch, squelch_release and
        los_set, with the mismatch samples at one mean. The eye bench runs
-       at a 20 ps maximum step. Mismatch runs that still do not fit become
-       make targets.
-     - run times in section 4 of the README, CI time of the whole run
+       at a 20 ps maximum step, and the tracking and step benches at 50 ps.
+       The new blocks' mismatch rows run by `make mismatch`.
+     - run times in section 4 of the README, CI time of the whole run,
+       ci_budget on the pending list
    * - RV7
      - The model read 0.137 UI of jitter on 2^15-1 in acquisition at tt
        and 10 uA where the transistors read 0.263 UI (tracking bench,
@@ -635,14 +641,14 @@ RV6 held and is fixed by the two modes of DR12. The logic changes the loops
 to tracking 1 us after LOS clears, and the tracking bench measures the
 600 bits of 2^15-1 that the model finds worst at tt from 3.7 us after that
 change (design note "Tracking window taken too soon after the change to
-tracking"). At tt and a 100 uA mean the window reads 0.0432 UI of jitter
-with no bit error, against the tracking row's 0.15 UI. The row also runs
-at fast, the model's worst corner, whose transistor figure is not given
-here. On the window after the seed with one mode held from the start, the
+tracking"). At a 100 uA mean the window reads 0.0433 UI of jitter at tt
+and 0.0650 UI at fast, the model's worst corner, with no bit error,
+against the tracking row's 0.15 UI (sign-off run of commit 05c0b81). On the
+window after the seed with one mode held from the start, the
 transistors' jitter falls from 0.263 UI in acquisition to 0.028 UI in
 tracking at 10 uA, and from 0.290 to 0.030 UI at 200 uA (tracking bench at
 tt, `make model-jitter`). In tracking the model bench reads at most
-0.054 UI at tt and 0.080 UI over the five corners (fast), with an eye of at
+0.055 UI at tt and 0.079 UI over the five corners (fast), with an eye of at
 least 449 mV (fast_hot), against the 0.1 UI and 300 mV of
 tracking_model_jitter and tracking_model_eye (model, every corner's fit).
 Section 7 of the datasheet states the chain's fitness for scrambled data
@@ -671,7 +677,10 @@ design failures are kept in its design notes, among them "Detector
 rectifier in its square-law region at fast_hot" and "Detector deassert
 ratio at the cold corner". The los_hysteresis row comes from the levels
 bench (benches/los_levels.sp). At tt the assert level, the deassert level
-and their ratio read @@FIG-LEVELS@@. The LOS bench serves los_clear and
+and their ratio read 6.10 and 9.61 uA p-p and 1.58 in the sign-off run of
+commit 05c0b81. Over the five corners the ratio lies between 1.46 (slow)
+and 1.62 (fast), and the assert level between 4.76 (fast) and 8.62 uA p-p
+(fast_hot). The LOS bench serves los_clear and
 los_set at every corner and both means in CI. Their mismatch rows with
 20 samples at tt and fast_hot at a 10 uA mean run outside CI by
 `make los-mismatch`, for the budget of DR16.
@@ -707,7 +716,13 @@ change to tracking. The step_down bench removes the light from a 200 uA
 mean while the loops track, and measures LOS against the chain's saturation
 and the delay of the return to acquisition. Both run at tt and at slow,
 where the dark-current loop is slowest (0.39 MHz at 10 uA). They read
-@@FIG-STEPS@@.
+these figures in the sign-off run of commit 05c0b81. From dark to
+200 uA, LOS clears 0.553 us after the step at tt and 0.653 us at slow, and
+the eye from 100 ns later reads 490 mV at tt and 511 mV at slow with no bit
+error, although the offset loop still settles over that window (0.42 and
+0.52 UI of jitter). From 200 uA to dark while tracking, LOS sets 0.428 us
+after the step at tt and 0.478 us at slow, against 0.5 us, and the loops are
+back in acquisition 25 ns after LOS.
 
 DR16 held and is fixed. The LOS bench runs one transient a sample, with
 0.5 us of signal and 0.5 us after the loss at a 20 ps maximum step, the
@@ -715,10 +730,14 @@ clock at 40 MHz and SQ_EN high, and a run takes about 130 to 150 s. The
 mismatch samples run at the 10 uA mean only, and squelch_release takes its
 eye from the nominal runs. The eye bench, most of the run's cost, moved to a
 20 ps maximum step after runs at 5, 10, 20 and 50 ps (design note "Eye
-bench step lengthened to 20 ps"). No existing row left CI. Mismatch runs
-that still do not fit the budget become make targets whose results are
-recorded. The whole CI run takes @@FIG-CI@@ core-minutes, against about 160
-on the slowest machine.
+bench step lengthened to 20 ps"). The tracking and mean-step benches run
+at 50 ps, which read within 0.6 mV and 0.001 UI of 20 ps at tt (design note
+"Long benches at a 50 ps step"). No existing row left CI. The new blocks'
+mismatch rows run by `make mismatch`, which records them in doc/mismatch.md.
+The whole CI run of commit 05c0b81 still took 182 core-minutes on 8 cores
+of this machine, against the plan's 160 on the slowest machine, about 93
+here. The new rows' nominal runs take about 93 of them, the LOS bench with
+its 20 ps step 29. The overrun is on the pending list (ci_budget).
 
 RV7 held. Section 4 gives the model's mends. In `make model-jitter` the
 model (parameters fitted at tt) and the tracking bench at tt run the same

@@ -33,7 +33,7 @@ A signal detector (sigdet) on la2's outputs and the logic los_ctrl, clocked at 4
 
 ## 1 Results
 
-Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 3662ea4, unless another run is named. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. Every bench runs the logic in Icarus, and only the LOS, step and tracking benches clock it. The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
+Every figure of this section comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 05c0b81, unless another run is named. The chain's benches simulate the extracted TIA (Magic, capacitance only) and the schematic netlists of the other blocks, which signoff reports as "met on the schematic" because those blocks are not drawn yet. The transient benches of one analysis (eye, headroom, startup, los, los_levels, the step benches and tracking) run the logic in Icarus, and only the LOS, step and tracking benches clock it. Benches of more than one analysis (AC, noise, supply rejection, monitor, loops and the model's block runs) hold the logic's outputs at their reset levels, because Icarus runs once in an ngspice process (design note "Logic co-simulation runs once in an ngspice process"). The typical corner is tt, 1.80 V, 27 C. The worst column is the worst value over the typical, slow (ss, 1.62 V, 80 C, passives high), cold (ss, 1.62 V, -20 C, high), fast (ff, 1.98 V, -20 C, low) and fast_hot (ff, 1.62 V, 80 C, low) corners and both mean photocurrents (10 and 200 uA), with the corner named. The typical column is the worse of the two means at the typical corner. The table lists each row of the specification with its result.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
@@ -76,16 +76,16 @@ The rows of the detector, the squelch, the monitor and the loops' two modes are 
 | squelch, least OUTN - OUTP while squelched (mV) | >= 200 | 242 | 234 | fast, 10 uA |
 | squelch_release, eye from 100 ns after LOS falls (mV) | >= 300 | 517 | 408 | fast_hot, 200 uA |
 | squelch_release_errors | 0 | 0 | 0 | every corner |
-| squelch_release_step, the same after a step from dark to 200 uA (mV), tt and slow | >= 300 | @@UP-TT@@ | @@UP-WORST@@ | |
+| squelch_release_step, the same after a step from dark to 200 uA (mV), tt and slow | >= 300 | 490, with 0.42 UI of jitter | 490 | tt |
 | squelch_release_step_errors, tt and slow | 0 | 0 | 0 | both corners |
-| los_mean_step, LOS high after the light goes while tracking (us), tt and slow | <= 0.5 | @@DN-TT@@ | @@DN-WORST@@ | slow |
+| los_mean_step, LOS high after the light goes while tracking (us), tt and slow | <= 0.5 | 0.428 | 0.478 | slow |
 | los_mean_step_acquisition, loops back in acquisition after LOS (ns), tt and slow | <= 50 | 25 | 25 | both corners |
 | imon, worst IMON error at 10, 50 and 200 uA as a share of 5% plus 0.2 uA of the mean over 10 | <= 1 | 0.12 | 0.25 | fast_hot |
 | track_stability_dcc, phase margin in tracking (deg) | >= 60 | 81.9 | 80.4 | fast, 200 uA |
 | track_stability_osc, phase margin in tracking (deg) | >= 60 | 91.9 | 91.1 | fast, 200 uA |
 | tracking_model_jitter, model in tracking, whole 2^15-1 and a 72-bit run (UI p-p) | <= 0.1 | 0.055 | 0.079 | fast |
 | tracking_model_eye, the same (mV) | >= 300 | 495 | 449 | fast_hot |
-| tracking, transistors on the model's worst 600 bits (UI p-p), tt and fast | <= 0.15 | @@TRK-TT@@ | @@TRK-WORST@@ | fast, 100 uA |
+| tracking, transistors on the model's worst 600 bits (UI p-p), tt and fast | <= 0.15 | 0.043 | 0.065 | fast, 100 uA |
 | tracking_errors, tt and fast | 0 | 0 | 0 | both corners |
 
 The mismatch rows of the new blocks (los_clear and los_set over 20 samples at tt and fast_hot at a 10 uA mean, imon over 20 samples at tt and fast_hot, and the offset in tracking over 20 samples at five corners and both means) do not fit the CI budget and run by `make mismatch`, which writes doc/mismatch.md. There LOS clears within 0.378 us and sets within 0.353 us in every sample, and the offset in tracking is at most 0.55 uA (fast_hot, 10 uA). imon_mismatch is missed. Its worst sample uses 2.05 times its allowance at tt and 2.28 times at fast_hot, and 15 of the 40 samples are over. The error comes from the TIA's own input offset, the mismatch of its feedback resistors and that of each sink against its copy (design note "Monitor error set by the TIA's own offset").
@@ -96,7 +96,7 @@ The mismatch rows of the new blocks (los_clear and los_set over 20 samples at tt
 |---|---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no error | no error |
 | LVS against the schematic | match | match, 23 devices |
-| Transimpedance of the extracted TIA, worst corner (ohm) | >= 1300 | @@TIA-ZT@@ |
+| Transimpedance of the extracted TIA, worst corner (ohm) | >= 1300 | 1456 (fast, 200 uA), 1719 at tt |
 | Planted layout fault (R4 landed on OUTN) | caught | caught by lvs |
 | Cell area (um2) | | 7429 (63.9 x 116.2 um) |
 
@@ -162,28 +162,26 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 
 ## 4 Run times
 
-The table below gives the wall time of one `signoff sim signoff/krait_rx.toml BENCH --corner tt --samples 0 --at imean=10u -j 1` (headroom at the cold corner, eye with -j 3 for its 1, 1.25 Gb/s and overload runs side by side), on an otherwise idle machine, with its run count in a whole sign-off run. Each call includes about 3 s of extraction of the drawn TIA. An eye run takes longer on the extracted TIA than on its schematic, because the extracted netlist holds every finger as its own device. The benches of loss of signal, the mean steps, tracking and the monitor were timed as one run on an idle core at their own means (200 uA for the mean steps, 100 uA for tracking).
+The whole CI run of `.ci/run` on a clean clone of commit 05c0b81, with an empty HOME, took 32 minutes 26 seconds of wall time on this machine's 8 cores and 182 core-minutes of processor time (178.6 minutes user and 3.4 minutes system, from the run's own `times`). The plan allows 160 core-minutes on the slowest machine that runs CI, which a machine of 2 cores must finish within 120 minutes. This machine ran the run of commit 5e89469 in 77 core-minutes where the slowest took 132, so the budget comes to about 93 core-minutes here. The run is over it, and the overrun is on the pending list (ci_budget). Before the tracking and mean-step benches moved from a 20 ps to a 50 ps step (design note "Long benches at a 50 ps step"), the same run took 235 core-minutes. The new blocks' mismatch rows run outside CI by `make mismatch`, whose 280 runs took about 150 core-minutes of run time (40 LOS runs, 40 imon runs and 200 offset runs, with their nominal runs).
 
-| Bench | One call | Runs in sign-off |
-|---|---|---|
-| tia_ac | 4.7 s | 10 |
-| chain_ac | 4.8 s | 10, plus 10 for the planted pair-length fault |
-| eye | about 21 s | 25, plus 80 mismatch runs at the typical corner and fast_hot |
-| noise | 4.8 s | 10 |
-| psr | 5.0 s | 400, half of them in tracking |
-| headroom | 7.6 s | 1 |
-| tia_loop | 5.7 s | 10 |
-| dcc_loop | 5.4 s | 20, 10 in each mode |
-| osc_loop | 4.8 s | 20, 10 in each mode |
-| startup | 18 s | 10, plus 10 for the planted dark-current fault |
-| los | 130 to 150 s | 10 |
-| los_levels | about 180 s | 5 |
-| step_up | about 10 min | 2 |
-| step_down | about 6 min | 2 |
-| tracking | 12 to 15 min | 2 |
-| imon | a few seconds | 5, plus 40 mismatch runs at the typical corner and fast_hot |
-| model | 114 s | 5 |
-| logic | 41 s | 1, plus 1 for the planted logic fault |
-| signoff/tia.toml, whole run | 16 s | 1 |
+The table below gives each bench's runs in that sign-off run and the mean wall time of one run, with all 8 cores busy, from the run folders' file times. A run on an idle core takes about three quarters of that.
 
-The whole CI run of `.ci/run` on a clean clone took @@CI-WALL@@ on @@CI-MACHINE@@ and @@CI-COREMIN@@ core-minutes. CI must also end within 120 minutes on a machine of 2 cores, which holds the whole run under 160 core-minutes on the slowest machine that runs it. The run on commit 5e89469, before the detector, the monitor, the loop modes and the logic, took 10 minutes 53 seconds on 8 cores and 77 core-minutes. The LOS rows' 40 mismatch runs at 130 to 150 s each, about 90 to 100 core-minutes, are kept out of CI and run by `make los-mismatch`. `make crossings` took 15 minutes on 4 cores (54 core-minutes) without the model bench, whose 13 runs there took 2 minutes 51 seconds on 4 cores, and the mismatch eye run at cold_rclow 9 minutes on 3 cores. `make model-eye` took 12 minutes on one core after `make model-fit` (2 minutes), and `make model-jitter` about 35 minutes with one run at a time, most of it in the four tracking runs on transistors. The model bench now runs the model in tracking on a whole 2^15-1 sequence at every corner, which adds about 60 s a corner.
+| Bench | Runs in sign-off | One run | Total (core-minutes) |
+|---|---|---|---|
+| eye | 25, plus 80 mismatch runs at the typical corner and fast_hot | 30 s | 51.8 |
+| los | 10 | 172 s | 28.7 |
+| tracking | 2 | 619 s | 20.6 |
+| los_levels | 5 | 206 s | 17.1 |
+| step_up | 2 | 360 s | 12.0 |
+| model | 5 | 142 s | 11.8 |
+| psr | 200 | 3.2 s | 10.8 |
+| step_down | 2 | 234 s | 7.8 |
+| startup | 10, plus 10 for the planted dark-current fault | 37 s | 6.1 |
+| logic | 1, plus 1 for the planted logic fault | 89 s | 1.5 |
+| dcc_loop, osc_loop | 20 each, 10 in each mode | 3.6 s | 2.4 |
+| tia_loop | 10 | 6.0 s | 1.0 |
+| imon | 5 | 5.1 s | 0.4 |
+| tia_ac, chain_ac, noise | 10 each, plus 10 chain_ac runs for the planted pair-length fault | 1.7 to 2.4 s | 1.0 |
+| headroom | 1 | 9.5 s | 0.2 |
+
+`make crossings` took 15 minutes on 4 cores (54 core-minutes) on commit 5022daa, before the new blocks, without the model bench. `make model-eye` took 12 minutes on one core after `make model-fit` (2 minutes), and `make model-jitter` about 35 minutes with one run at a time, most of it in the four tracking runs on transistors.
