@@ -660,15 +660,15 @@ step the sink gate or the offset current. In the loop benches at tt
 dark-current loop crosses unity gain at 0.52 MHz with 74 degrees of phase
 margin in acquisition and at 52 kHz with 83 degrees in tracking. The offset
 loop crosses at 0.53 MHz with 92 degrees in acquisition and at 62.6 kHz in
-tracking. Its phase margin in tracking is held by track_stability_osc and
-is not quoted here. Because the offset loop keeps its gain, its residual
-offset is unchanged in tracking. The offset_tracking row (psr bench with
-track_forced=1, 20 samples at the five corners) reads at most 0.20 uA at tt
-and 0.45 uA at fast_hot, against 2 uA.
+tracking, with 91.9 degrees (sign-off run of commit 05c0b81). Because the
+offset loop keeps its gain, its residual offset is unchanged in tracking.
+The offset_tracking row (psr bench with track_forced=1, 20 samples at the
+five corners, `make mismatch`) reads at most 0.24 uA at tt and 0.55 uA at
+fast_hot, against 2 uA.
 
 DR13 held and is fixed by the detector of the plan, section 9.2. The
 preamplifier lifts la2's signal clear of the rectifier's square-law region,
-and the coupling near 1 MHz removes any static level at la2. The reference
+and the coupling at 1.5 MHz removes any static level at la2. The reference
 chain on the ladder matches the signal chain, so gain and temperature
 cancel in the two levels. The ladder's deassert taps sit 1.625 times the
 assert taps, and the ratio of the two levels reads 1.54 to 1.65 over the
@@ -683,17 +683,19 @@ and 1.62 (fast), and the assert level between 4.76 (fast) and 8.62 uA p-p
 (fast_hot). The LOS bench serves los_clear and
 los_set at every corner and both means in CI. Their mismatch rows with
 20 samples at tt and fast_hot at a 10 uA mean run outside CI by
-`make los-mismatch`, for the budget of DR16.
+`make mismatch`, for the budget of DR16, and are met there (at most
+0.378 us).
 
 DR14 held and is fixed for the transconductor, whose offset of about 1 mV
 (one sigma) now adds about 0.05 uA at IMON. imon copies a tenth of each sink
 at the same gate and degeneration, and a small amplifier holds both copies
 at one drain voltage (design note "Monitor mirror errors from unequal drain
-voltages"). The imon row is met at tt, where the worst error uses 0.12 of
-its allowance (imon bench). The imon_mismatch row is not yet met and is on
-the pending list (signoff/pending). Its worst samples read 0.77 to 0.91 uA
-at 10 and 50 uA mean, against 0.25 and 0.45 uA (imon bench, 20 samples at
-tt and fast_hot). The error comes from the TIA's own input offset, the
+voltages"). The imon row is met at every corner, where the worst error uses 0.12 of
+its allowance at tt and 0.25 at fast_hot (imon bench, sign-off run of
+commit 05c0b81). The imon_mismatch row is not yet met and is on the pending
+list (signoff/pending). Its worst sample uses 2.05 times its allowance at
+tt and 2.28 times at fast_hot, and 15 of the 40 samples are over (imon
+bench, 20 samples at tt and fast_hot, `make mismatch`). The error comes from the TIA's own input offset, the
 mismatch of its feedback resistors and that of each sink against its copy,
 which DR14 did not name (design note "Monitor error set by the TIA's own
 offset"). Holding the row needs the drawn TIA's sinks and input pair to
