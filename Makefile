@@ -64,7 +64,7 @@ build/stim/los_levels.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 
 build/stim/step_up.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile
 	@mkdir -p build/stim
-	$(PATTERN) -out $@ -name step_up_source -bits 3500 -segments "0 0 0 100 imean ipp" \
+	$(PATTERN) -out $@ -name step_up_source -bits 2500 -segments "0 0 0 100 imean ipp" \
 	  -parameters "imean=200u ipp=20u $(SOURCE_DEFAULTS)"
 
 build/stim/step_down.inc: scripts/pattern.tcl scripts/prbs7.tcl Makefile

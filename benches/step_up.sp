@@ -2,7 +2,9 @@
 * step_up.sp   Light returns from dark: LOS, squelch release and eye
 * ---------------------------------------------------------------------------
 .param imean=200u ipp=20u rate=1e9
-.param dark_bits=100 stop_bits=3500
+* The eye runs to 2.5 us, 0.75 us past the change to tracking. 3.5 us read
+* the same eye, jitter and errors at tt and slow.
+.param dark_bits=100 stop_bits=2500
 .csparam rate={rate}
 .csparam step={dark_bits/rate}
 .csparam stop={stop_bits/rate}

@@ -1185,10 +1185,8 @@ The dark-current loop and the offset loop are first-order high-passes with
 corners below 1 MHz in acquisition and about a tenth of that in tracking.
 Their corners are listed in the following table, from the model bench's fits
 of section 5.2 (where the TIA's and la1's own responses fall 3 dB below their
-50 MHz values, 100 uA mean, extracted TIA). The acquisition corners are the
-fits of commit 5e89469 at the five corners. The tracking corners are the fit
-at tt after the loop modes were added. The model bench fits them at every
-corner, but only tt is quoted here.
+50 MHz values, 100 uA mean, extracted TIA), in the sign-off run of commit
+20a64e8, with the track bridge held high for the tracking corners.
 
 .. list-table::
    :header-rows: 1
@@ -1201,29 +1199,33 @@ corner, but only tt is quoted here.
      - fast
      - fast_hot
    * - Dark-current loop, acquisition (MHz)
-     - 0.45
-     - 0.36
-     - 0.40
-     - 0.57
-     - 0.49
-   * - Offset loop, acquisition (MHz)
-     - 0.57
-     - 0.34
+     - 0.46
      - 0.35
-     - 0.96
+     - 0.43
+     - 0.60
+     - 0.46
+   * - Offset loop, acquisition (MHz)
+     - 0.56
+     - 0.33
+     - 0.34
+     - 0.94
      - 0.29
    * - Dark-current loop, tracking (kHz)
-     - 52.4
-     -
-     -
-     -
-     -
+     - 52.3
+     - 36.8
+     - 48.7
+     - 73.4
+     - 50.9
    * - Offset loop, tracking (kHz)
      - 64.6
-     -
-     -
-     -
-     -
+     - 38.7
+     - 39.4
+     - 109.1
+     - 33.3
+
+The offset loop's tracking corner at fast, 109 kHz, lies above the plan's
+budget of 30 to 100 kHz, although the loop keeps 91 degrees of phase margin
+there (section 1.1).
 
 Over the five corners and both means, the dark-current loop crosses unity
 gain between 0.39 and 0.82 MHz in acquisition and between 36 and 90 kHz in
@@ -1233,9 +1235,9 @@ in both modes at tt are given in section 1.1, and the phase margins in
 acquisition and the start-up at every corner in section 4.
 
 In acquisition both loops follow the mean of the data over a few hundred
-bits, with time constants of 166 to 550 ns (166 to 550 bits at 1 Gb/s). A
-run of N equal bits lets the TIA's output droop by about N/280 of the signal
-at the fast corner, where the dark-current loop is fastest (0.57 MHz), and
+bits, with time constants of 169 to 550 ns (169 to 550 bits at 1 Gb/s). A
+run of N equal bits lets the TIA's output droop by about N/265 of the signal
+at the fast corner, where the dark-current loop is fastest (0.60 MHz), and
 data whose density of ones strays from one half over hundreds of bits moves
 the decision threshold and shifts the rising edges against the falling ones.
 In tracking the corners, and with them both effects, are about ten times
