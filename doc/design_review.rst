@@ -736,8 +736,8 @@ bench step lengthened to 20 ps"). The tracking and mean-step benches run
 at 50 ps, which read within 0.6 mV and 0.001 UI of 20 ps at tt (design note
 "Long benches at a 50 ps step"). No existing row left CI. The new blocks'
 mismatch rows run by `make mismatch`, which records them in doc/mismatch.md.
-The whole CI run of commit 05c0b81 still took 182 core-minutes on 8 cores
-of this machine, against the plan's 160 on the slowest machine, about 93
+The whole CI run of commit bc74076 still took 188 core-minutes on 8 cores
+of this machine (182 for commit 05c0b81), against the plan's 160 on the slowest machine, about 93
 here. The new rows' nominal runs take about 93 of them, the LOS bench with
 its 20 ps step 29. The overrun is on the pending list (ci_budget).
 

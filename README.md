@@ -162,9 +162,9 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 
 ## 4 Run times
 
-The whole CI run of `.ci/run` on a clean clone of commit 05c0b81, with an empty HOME, took 32 minutes 26 seconds of wall time on this machine's 8 cores and 182 core-minutes of processor time (178.6 minutes user and 3.4 minutes system, from the run's own `times`). The plan allows 160 core-minutes on the slowest machine that runs CI, which a machine of 2 cores must finish within 120 minutes. This machine ran the run of commit 5e89469 in 77 core-minutes where the slowest took 132, so the budget comes to about 93 core-minutes here. The run is over it, and the overrun is on the pending list (ci_budget). Before the tracking and mean-step benches moved from a 20 ps to a 50 ps step (design note "Long benches at a 50 ps step"), the same run took 235 core-minutes. The new blocks' mismatch rows run outside CI by `make mismatch`, whose 280 runs took about 150 core-minutes of run time (40 LOS runs, 40 imon runs and 200 offset runs, with their nominal runs).
+The whole CI run of `.ci/run` on a clean clone of commit bc74076 in a fresh folder, with HOME a fresh empty folder, took 33 minutes 5 seconds of wall time on this machine's 8 cores and 188 core-minutes of processor time (184.7 minutes user and 3.7 minutes system, from `time`). The runs of commits 05c0b81 and 20a64e8, with step_up still at 3.5 us, took 182 and 183 core-minutes, so the same run varies by a few percent from one time to the next. The plan allows 160 core-minutes on the slowest machine that runs CI, which a machine of 2 cores must finish within 120 minutes. This machine ran the run of commit 5e89469 in 77 core-minutes where the slowest took 132, so the budget comes to about 93 core-minutes here. The run is over it, and the overrun is on the pending list (ci_budget). Before the tracking and mean-step benches moved from a 20 ps to a 50 ps step (design note "Long benches at a 50 ps step"), the same run took 235 core-minutes. The new blocks' mismatch rows run outside CI by `make mismatch`, whose 280 runs took about 150 core-minutes of run time (40 LOS runs, 40 imon runs and 200 offset runs, with their nominal runs).
 
-The table below gives each bench's runs in that sign-off run and the mean wall time of one run, with all 8 cores busy, from the run folders' file times. A run on an idle core takes about three quarters of that.
+The table below gives each bench's runs in the sign-off run of commit 05c0b81 and the mean wall time of one run, with all 8 cores busy, from the run folders' file times. A run on an idle core takes about three quarters of that.
 
 | Bench | Runs in sign-off | One run | Total (core-minutes) |
 |---|---|---|---|
@@ -172,7 +172,7 @@ The table below gives each bench's runs in that sign-off run and the mean wall t
 | los | 10 | 172 s | 28.7 |
 | tracking | 2 | 619 s | 20.6 |
 | los_levels | 5 | 206 s | 17.1 |
-| step_up | 2 | 360 s | 12.0 |
+| step_up | 2 | 360 s (297 s at 2.5 us, commit bc74076) | 12.0 (9.9) |
 | model | 5 | 142 s | 11.8 |
 | psr | 200 | 3.2 s | 10.8 |
 | step_down | 2 | 234 s | 7.8 |
