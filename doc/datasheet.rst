@@ -17,16 +17,18 @@ typical corner (section 4, extracted TIA).
 
 The photodiode drives IN of a fully differential shunt-feedback TIA. The
 other TIA input, INB, carries a matched 400 fF MIM capacitor and a matched
-copy of the input sink, so both inputs see the same capacitance and the same
-paths to the supplies, and supply ripple leaves the TIA as common mode. The
-INB sink runs at a fixed 100 uA, and the dark-current loop (dcc) sets the IN
-sink to the mean photocurrent plus 100 uA, so both feedback resistors carry
-the same current. Four CML limiting stages (la1 to la4) with NMOS
-active-inductor loads and PMOS bleeds follow. The offset loop (osc) senses
-la4 and injects a correcting current at la1's outputs, so every limiting
-stage lies inside it. A CML driver (drv) with 50 ohm poly back-terminations
-drives the line. All bias currents are mirrored from a 100 uA reference at
-IBIAS.
+copy of the input sink, so both inputs see the same capacitance, so ripple
+on VDD leaves the TIA as common mode. The dummy returns to VSS and the
+photodiode to its cathode bias, so that bias must be clean against VSS.
+Ripple between the two enters IN as signal current through the photodiode's
+capacitance, and is not rejected. The INB sink runs at a fixed 100 uA, and
+the dark-current loop (dcc) sets the IN sink to the mean photocurrent plus
+100 uA, so both feedback resistors carry the same current. Four CML limiting
+stages (la1 to la4) with NMOS active-inductor loads and PMOS bleeds follow.
+The offset loop (osc) senses la4 and injects a correcting current at la1's
+outputs, so every limiting stage lies inside it. A CML driver (drv) with 50
+ohm poly back-terminations drives the line. All bias currents are mirrored
+from a 100 uA reference at IBIAS.
 
 A signal detector (sigdet) on la2's outputs and the logic (los_ctrl) report
 a lost signal on LOS, and while SQ_EN is high a lost signal also squelches
@@ -457,8 +459,9 @@ fast_hot, and the settled offset in tracking stays within 0.55 uA over
 20 samples at five corners, against 2 uA. The monitor misses its mismatch
 row, whose worst sample uses 2.05 times its allowance at tt and 2.28 times
 at fast_hot (15 of 40 samples over). That row is on the pending list
-(design note "Monitor error set by the TIA's own offset"). Level codes 1
-to 3 were not measured.
+(design note "Monitor error set by the TIA's own offset"). Only code 0 is
+specified with the 20 uA p-p signal. With code 3 a 20 uA p-p signal does
+not clear LOS at tt, cold and fast_hot, and codes 1 and 2 are not measured.
 
 2 Pins
 ======
@@ -496,7 +499,9 @@ The pins of the top cell krait_rx are listed in the following table.
    * - LOS_LEVEL1, LOS_LEVEL0
      - input
      - Assert level code LOS_LEVEL[1:0], static. Code 0 is the lowest
-       level, and each code raises the level's tap by about 1.41.
+       level, and each code raises the level's tap by about 1.41. The
+       20 uA p-p sensitivity is specified with code 0 only. With code 3 a
+       20 uA p-p signal does not clear LOS.
    * - LOS
      - output
      - Loss of signal, high while the signal is lost, 1.8 V CMOS
@@ -541,7 +546,7 @@ table.
      - 20
      - 200
      - uA
-   * - Photodiode capacitance, cathode on a clean 1.8 V
+   * - Photodiode capacitance, cathode on 1.8 V clean against VSS
      - 400
      - 400
      - fF
@@ -1485,9 +1490,9 @@ extracted TIA, and the model bench's fit for the TIA's 856 MHz pole pair).
      - on-chip AC coupling between the photodiode and the TIA
      - DC coupled. A dark-current loop sinks the mean photocurrent at IN,
        and INB carries a matched 400 fF MIM capacitor and a matched sink at
-       a fixed 100 uA, so both inputs are alike and supply ripple leaves as
-       common mode. Supply rejection is this design's first concern, since
-       it sits beside switching logic.
+       a fixed 100 uA, so ripple on VDD leaves as common mode, with the
+       photodiode's cathode bias clean against VSS. Supply rejection is
+       this design's first concern, since it sits beside switching logic.
    * - TIA bandwidth
      - inductive peaking, about 700 ohm and 5.1 GHz
      - no inductor. At 1 Gb/s the shunt-feedback TIA reaches 856 MHz with

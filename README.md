@@ -2,7 +2,7 @@
 
 krait-rx is a 1 Gb/s differential optical receiver front end for SKY130, built from 1.8 V MOS only. A 400 fF photodiode drives a fully differential shunt-feedback TIA whose other input carries a matched 400 fF dummy, in the GBT style. Four CML limiting stages with active-inductor loads follow, and a CML driver with 50 ohm poly back-termination drives a 100 ohm differential line. A dark-current loop sinks the photodiode's mean current at the TIA input, and an offset loop senses the last limiting stage and nulls the limiters' offset at the first. The chain runs from 1.62 to 1.98 V and from -20 to 80 C, with a 100 uA bias current from outside.
 
-The input is balanced. The INB sink runs at a fixed 100 uA and the dark-current loop sets the IN sink to the mean photocurrent plus 100 uA, so both feedback resistors carry 100 uA and both inputs see the same capacitance and the same paths to the supplies. Supply ripple then leaves the TIA as common mode. The TIA is drawn in Magic, and every figure of the chain is taken on its extracted netlist.
+The input is balanced. The INB sink runs at a fixed 100 uA and the dark-current loop sets the IN sink to the mean photocurrent plus 100 uA, so both feedback resistors carry 100 uA and both inputs see the same capacitance, so ripple on VDD leaves the TIA as common mode. The dummy returns to VSS and the photodiode to its cathode bias, so that bias must be clean against VSS. Ripple between the two enters IN as signal current through the photodiode's capacitance, and is not rejected. The TIA is drawn in Magic, and every figure of the chain is taken on its extracted netlist.
 
 A signal detector (sigdet) on la2's outputs and the logic los_ctrl, clocked at 40 MHz on CLK, report a lost signal on LOS. While SQ_EN is high, a lost signal also squelches the driver, which then holds OUTN above OUTP. LOS_LEVEL1 and LOS_LEVEL0 select one of four assert levels, code 0 the lowest. The logic runs both loops in acquisition, at corners near 0.5 MHz, until 1 us after LOS clears, and then in tracking, at about a tenth of that, so that scrambled data moves the decision threshold little. RST_N low resets the logic to LOS high and acquisition. A mean-current monitor (imon) delivers the mean photocurrent over 10 as a current at IMON. los_ctrl is synthesisable SystemVerilog, and in the benches it runs in Icarus by ngspice's d_cosim, behind the kit-inverter buffers and bridges of logic_io.
 
