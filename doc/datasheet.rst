@@ -462,6 +462,10 @@ at fast_hot (15 of 40 samples over). That row is on the pending list
 (design note "Monitor error set by the TIA's own offset"). Only code 0 is
 specified with the 20 uA p-p signal. With code 3 a 20 uA p-p signal does
 not clear LOS at tt, cold and fast_hot, and codes 1 and 2 are not measured.
+There code 3 asserts at 15.3, 16.9 and 23.6 uA p-p and deasserts at 22.8,
+30.6 and 34.5 uA p-p (los_levels bench with LOS_LEVEL1 and LOS_LEVEL0 high
+and the ramp's top at 40 uA p-p, `signoff sim` on commit b9f0f1c, extracted
+TIA, other blocks schematic, outside the sign-off run).
 
 2 Pins
 ======
