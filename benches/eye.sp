@@ -9,6 +9,8 @@
 .csparam stop={(preamble+bits+extra)/rate}
 .csparam start={preamble/rate}
 .csparam vsup={vdd}
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/prbs7.inc
 .include fixture.sp

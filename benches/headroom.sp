@@ -3,6 +3,8 @@
 * ---------------------------------------------------------------------------
 .param imean=100u
 .param swing=200u period=4n
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include fixture.sp
 .include logic_running.sp

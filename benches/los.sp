@@ -11,6 +11,8 @@
 .csparam stop={stop_bits/rate}
 .csparam signal_bits={signal_bits}
 .csparam vsup={vdd}
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/los.inc
 .include fixture.sp

@@ -19,6 +19,8 @@
 .csparam tramp={tramp}
 .csparam thold={thold}
 .csparam vsup={vdd}
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/los_levels.inc
 .include fixture.sp

@@ -14,6 +14,8 @@
 * loops' tracking corners.
 .param imean=100u
 .csparam blocks_track={track_forced}
+* KLU solver
+.option klu
 .include model_cells.spice
 .include fixture.sp
 .include logic_held.sp

@@ -5,6 +5,8 @@
 .param ramp=1u stop=20u
 .csparam stop={stop}
 .csparam ramp={ramp}
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include fixture.sp
 .include logic_running.sp

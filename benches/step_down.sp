@@ -6,6 +6,8 @@
 .csparam step={light_bits/rate}
 .csparam stop={stop_bits/rate}
 .csparam vsup={vdd}
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/step_down.inc
 .include fixture.sp

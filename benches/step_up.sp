@@ -10,6 +10,8 @@
 .csparam stop={stop_bits/rate}
 .csparam stop_bits={stop_bits}
 .csparam vsup={vdd}
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/step_up.inc
 .include fixture.sp

@@ -20,6 +20,8 @@
 .csparam stop={(window_first+window_bits+6)/rate}
 .csparam seed_window={seed_window}
 .csparam vsup={vdd}
+* KLU solver
+.option klu
 .include ../build/spice/krait_rx.spice
 .include ../build/stim/track15_worst.inc
 .include ../build/stim/track15_seed.inc
