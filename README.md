@@ -162,7 +162,7 @@ The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iveri
 
 ## 4 Run times
 
-The whole CI run of `.ci/run` on a clean clone of commit bc74076 in a fresh folder, with HOME a fresh empty folder, took 33 minutes 5 seconds of wall time on this machine's 8 cores and 188 core-minutes of processor time (184.7 minutes user and 3.7 minutes system, from `time`). The runs of commits 05c0b81 and 20a64e8, with step_up still at 3.5 us, took 182 and 183 core-minutes, so the same run varies by a few percent from one time to the next. The plan allows 160 core-minutes on the slowest machine that runs CI, which a machine of 2 cores must finish within 120 minutes. This machine ran the run of commit 5e89469 in 77 core-minutes where the slowest took 132, so the budget comes to about 93 core-minutes here. The run is over it, and the overrun is on the pending list (ci_budget). Before the tracking and mean-step benches moved from a 20 ps to a 50 ps step (design note "Long benches at a 50 ps step"), the same run took 235 core-minutes. The new blocks' mismatch rows run outside CI by `make mismatch`, whose 280 runs took about 150 core-minutes of run time (40 LOS runs, 40 imon runs and 200 offset runs, with their nominal runs).
+The whole CI run of `.ci/run` on a clean clone of commit 9c67322 in a fresh folder, with HOME a fresh empty folder, took 56 minutes 27 seconds of wall time on this machine's 8 cores and 337 core-minutes of processor time (333.2 minutes user and 3.9 minutes system, from `time`). Every transient deck of the sign-off run takes KLU there. The same run of commit b9f0f1c, with the sparse solver, took 79 minutes and 482 core-minutes on the same machine and gave the same 795 values, so KLU takes about 30% off the run (about 38% off an eye run and 31% off a LOS run). The run of commit bc74076 took 33 minutes and 188 core-minutes on the machine of that day, so a run of the same bench can take two and a half to three times as long on one machine of this kind as on another. The plan allows 30 minutes on 8 cores and 150 core-minutes on the machine that runs CI, so that a machine of 2 cores ends within the 120 minutes that CI is given. The run is over both, and the overrun is on the pending list (ci_budget). On that machine, before the tracking and mean-step benches moved from a 20 ps to a 50 ps step (design note "Long benches at a 50 ps step"), the run took 235 core-minutes. The new blocks' mismatch rows run outside CI by `make mismatch`, whose 280 runs took about 150 core-minutes of run time (40 LOS runs, 40 imon runs and 200 offset runs, with their nominal runs).
 
 The table below gives each bench's runs in the sign-off run of commit 05c0b81 and the mean wall time of one run, with all 8 cores busy, from the run folders' file times. A run on an idle core takes about three quarters of that.
 
